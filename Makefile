@@ -1,0 +1,47 @@
+# thawstack-pa: a 2.4 GHz class-AB driver power amplifier on IHP SG13G2.
+# Every simulation goes through signoff (the project's sign-off tool, on PATH), which supplies the
+# kit's models, the corner, the temperature and the leaf cells to the plain ngspice decks in bench/.
+# Runs leave their decks, logs and spec/table.md under build/signoff/.
+
+CONFIG := signoff/thawstack.toml
+SIM    := signoff sim $(CONFIG)
+PYTHON ?= python3
+
+include Makefile.netlist
+
+.PHONY: typ corners stress check test lock help
+
+help:
+	@echo "make netlist   netlist the leaf cells (cells/*.sch) to netlist/*.spice with xschem"
+	@echo "make typ       S-parameters and the power sweep of the whole amplifier at tt, 27 C"
+	@echo "make corners   every bench at every corner and temperature, with the 30-sample mismatch run"
+	@echo "make stress    device peak voltages at 1.98 V, 3 dB past P1dB, every corner and temperature"
+	@echo "make check     the test command: netlist rebuild, known-answer tests and signoff run"
+
+# The main job: small-signal and single-tone power sweep at the typical corner (schematic).
+typ:
+	$(SIM) sparam --corner tt --at temp=27
+	$(SIM) psweep --corner tt --at temp=27
+
+# Every bench at every corner point that its rows name (tt/ss/ff x -40/27/85 C; stress at 1.98 V),
+# and the quiescent bench with its 30 mismatch samples of the replica bias.
+corners:
+	$(SIM) sparam
+	$(SIM) quiescent
+	$(SIM) psweep
+	$(SIM) stress
+
+stress:
+	$(SIM) stress
+
+# Known-answer tests of the measurement code and of the netlists' rebuild.
+test:
+	$(PYTHON) -m pytest -q tests
+
+lock:
+	signoff lock
+
+# The test command (README): the committed netlists equal a rebuild, the known-answer tests pass,
+# and the sign-off run ends SIGNOFF PASS or OPEN (what is open stands in signoff/pending).
+check: netlist-check test
+	signoff run $(CONFIG)
