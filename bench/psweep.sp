@@ -1,0 +1,121 @@
+* psweep: thawstack-pa single-tone power sweep at 2.4 GHz (transient), and S21 at 2.4 GHz (.sp)
+*
+* Source: 50 ohm port (port 1, z0 = 50 ohm inside the source) driven by a B source EMF
+* v(emf) = v(env) sin(2 pi f0 t); v(env) is a stair of held steps of available power
+* Pin = Vs^2 / (8 x 50 ohm) (design review R7), each step's amplitude ramped linearly over
+* tramp = 2.5 periods from the step below (real edges), then held for thold.
+* Load: port 2 (50 ohm). The same two ports give S21 at 2.4 GHz (.sp), which
+* bench/psweep_post.py compares with the sweep's small-signal gain (R7).
+* The rail source vdd carries all of the amplifier's current (IREF is fed from the rail).
+* The deck writes into its run folder ($SIGNOFF_DIR):
+*   psweep_schedule.txt  the step schedule, printed from the very parameters that build v(env)
+*   psweep_sp.txt        S21 and S11 at 2.4 GHz
+*   psweep_tran.txt      time, v(emf), v(rfin), v(rfout), i(vdd), v(xpa.g), v(xpa.vg2)
+* and prints no figure itself: bench/psweep_post.py reads these files and prints the figures.
+.include spice/thawstack_pa.spice
+
+* ---- the slowest bias time constant (design review R9) ------------------------------------------
+* Each step is held >= 7 x the slowest bias time constant. 12 ns is the lead's present estimate
+* (VG2 node: budget tau(VG2) <= 15 ns in architecture.md; G: RG x C(G) <= 10 ns). The lead updates
+* this one number; everything below follows it.
+.param tau_bias=12n
+
+* defaults for running by hand; signoff's own .param lines come after the deck and win
+.param vdd=1.8 lscale=1
+
+.param f0=2.4e9
+.param tramp={2.5/f0}
+.param thold={7*tau_bias}
+.param tstep={tramp+thold}
+* tmax = T/100 (the limit is T/50): gear at T/50 damps the matches' resonance and read the gain
+* 0.1 dB below S21 on the first cut at tt; T/100 brought it within 0.02 dB, T/200 within 0.003 dB
+.param tmax_tr={1/(100*f0)}
+
+* ---- step schedule: available source power in dBm --------------------------------------------
+* Coarse from -35 dBm (>= 20 dB below the input P1dB: the plan expected -12 to -6 dBm, the first
+* tuned cut gives about -2 dBm at tt), then 1 dB steps from -18 dBm to +6 dBm, the range where
+* compression can fall at any corner, so that 3 dB past P1dB is reached for an input P1dB up to
+* +3 dBm. The post script fails if P1dB falls outside what this schedule resolves.
+.param p01=-35 p02=-30 p03=-26 p04=-22
+.param p05=-18 p06=-17 p07=-16 p08=-15 p09=-14 p10=-13 p11=-12 p12=-11 p13=-10 p14=-9
+.param p15=-8 p16=-7 p17=-6 p18=-5 p19=-4 p20=-3 p21=-2 p22=-1 p23=0 p24=1 p25=2 p26=3
+.param p27=4 p28=5 p29=6
+.param nsteps=29
+.param tstop={nsteps*tstep}
+* the run goes one period past the last step's end, so that rounding of the stop time never cuts
+* the last step's window
+.param tsim={tstop+1/f0}
+* EMF amplitude for an available power of p dBm into 50 ohm: Vs = sqrt(8 x 50 ohm x 1 mW x 10^(p/10))
+.func vs(p) {sqrt(8*50*1e-3*pow(10, p/10))}
+
+* the stair envelope: step k ramps over [(k-1) tstep, (k-1) tstep + tramp] and holds until k tstep
+venv env 0 pwl(0 0
++ {0*tstep+tramp} {vs(p01)} {1*tstep} {vs(p01)}
++ {1*tstep+tramp} {vs(p02)} {2*tstep} {vs(p02)}
++ {2*tstep+tramp} {vs(p03)} {3*tstep} {vs(p03)}
++ {3*tstep+tramp} {vs(p04)} {4*tstep} {vs(p04)}
++ {4*tstep+tramp} {vs(p05)} {5*tstep} {vs(p05)}
++ {5*tstep+tramp} {vs(p06)} {6*tstep} {vs(p06)}
++ {6*tstep+tramp} {vs(p07)} {7*tstep} {vs(p07)}
++ {7*tstep+tramp} {vs(p08)} {8*tstep} {vs(p08)}
++ {8*tstep+tramp} {vs(p09)} {9*tstep} {vs(p09)}
++ {9*tstep+tramp} {vs(p10)} {10*tstep} {vs(p10)}
++ {10*tstep+tramp} {vs(p11)} {11*tstep} {vs(p11)}
++ {11*tstep+tramp} {vs(p12)} {12*tstep} {vs(p12)}
++ {12*tstep+tramp} {vs(p13)} {13*tstep} {vs(p13)}
++ {13*tstep+tramp} {vs(p14)} {14*tstep} {vs(p14)}
++ {14*tstep+tramp} {vs(p15)} {15*tstep} {vs(p15)}
++ {15*tstep+tramp} {vs(p16)} {16*tstep} {vs(p16)}
++ {16*tstep+tramp} {vs(p17)} {17*tstep} {vs(p17)}
++ {17*tstep+tramp} {vs(p18)} {18*tstep} {vs(p18)}
++ {18*tstep+tramp} {vs(p19)} {19*tstep} {vs(p19)}
++ {19*tstep+tramp} {vs(p20)} {20*tstep} {vs(p20)}
++ {20*tstep+tramp} {vs(p21)} {21*tstep} {vs(p21)}
++ {21*tstep+tramp} {vs(p22)} {22*tstep} {vs(p22)}
++ {22*tstep+tramp} {vs(p23)} {23*tstep} {vs(p23)}
++ {23*tstep+tramp} {vs(p24)} {24*tstep} {vs(p24)}
++ {24*tstep+tramp} {vs(p25)} {25*tstep} {vs(p25)}
++ {25*tstep+tramp} {vs(p26)} {26*tstep} {vs(p26)}
++ {26*tstep+tramp} {vs(p27)} {27*tstep} {vs(p27)}
++ {27*tstep+tramp} {vs(p28)} {28*tstep} {vs(p28)}
++ {28*tstep+tramp} {vs(p29)} {29*tstep} {vs(p29)})
+bemf emf 0 v = v(env)*sin({2*3.14159265358979*f0}*time)
+
+* port 1: the 50 ohm source (its 50 ohm is inside the port in .sp and in transient alike);
+* v(emf) is an AC ground for .sp, since the B source depends on time alone
+vport1 rfin emf dc 0 ac 1 portnum 1 z0 50
+* port 2: the 50 ohm load
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+vdd vdd 0 {vdd}
+iref vdd iref 300u
+
+.options method=gear reltol=1e-4
+
+* the schedule, handed to the control section from the same parameters
+.csparam f0={f0} tau_bias={tau_bias} tramp={tramp} thold={thold} tstep={tstep} nsteps={nsteps}
+.csparam tmax_tr={tmax_tr} tstop={tstop} tsim={tsim} vrail={vdd}
+.csparam p01={p01} p02={p02} p03={p03} p04={p04} p05={p05} p06={p06} p07={p07} p08={p08}
+.csparam p09={p09} p10={p10} p11={p11} p12={p12} p13={p13} p14={p14} p15={p15} p16={p16}
+.csparam p17={p17} p18={p18} p19={p19} p20={p20} p21={p21} p22={p22} p23={p23} p24={p24}
+.csparam p25={p25} p26={p26} p27={p27} p28={p28} p29={p29}
+
+.control
+print vrail f0 tau_bias tramp thold tstep nsteps tmax_tr tstop > psweep_schedule.txt
+print p01 p02 p03 p04 p05 p06 p07 p08 p09 p10 p11 p12 p13 >> psweep_schedule.txt
+print p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 >> psweep_schedule.txt
+print p27 p28 p29 >> psweep_schedule.txt
+* .sp first, with every vector (the S-parameters are no node vectors, and a .save line in the
+* netlist drops them); then save only the nodes that the transient needs
+sp lin 1 $&f0 $&f0
+let s21_db = db(S_2_1)
+let s11_db = db(S_1_1)
+print frequency s21_db s11_db > psweep_sp.txt
+save v(emf) v(rfin) v(rfout) i(vdd) v(xpa.g) v(xpa.vg2)
+tran $&tmax_tr $&tsim 0 $&tmax_tr
+set wr_singlescale
+set wr_vecnames
+wrdata psweep_tran.txt v(emf) v(rfin) v(rfout) i(vdd) v(xpa.g) v(xpa.vg2)
+.endc
+.end
