@@ -6,13 +6,13 @@ S {}
 E {}
 T {pa_bias: M1 replica (VB) and hv-over-lv replica stack (VR)
 ports: IREF VB VR VDD VSS} -560 -420 0 0 0.45 0.45 {}
-T {MB: M1 replica, 3 of M1's 10 um fingers: N =
-600/30 = 20, Iq = N x IREF (300 uA) = 6 mA} 170 -90 0 0 0.25 0.25 {layer=4}
+T {MB: M1 replica, 2 of M1's 10 um fingers: N = 12.5,
+Iq = N x IREF (300 uA) = 3.75 mA, deep class AB} 170 -90 0 0 0.25 0.25 {layer=4}
 T {RB: rppd 1 um x 8 um, about 2.1 kohm: with CB
 filters the mirror's noise from VB; RB x CB
 about 12 ns, the slowest bias time constant} 170 170 0 0 0.25 0.25 {layer=4}
 T {CB: cmim 60 um x 60 um, about 5.4 pF: VB's AC
-ground behind the 0.5 kohm RG} 170 390 0 0 0.25 0.25 {layer=4}
+ground behind RG} 170 390 0 0 0.25 0.25 {layer=4}
 T {MHR: replica stack: one of M2's 100 um fingers,
 hv diode at VR over the lv diode at XR; sinks
 the divider current (1 to 3 mA) so that VG2
@@ -24,7 +24,7 @@ C {opin.sym} -560 -270 0 0 {name=p2 lab=VB sim_pinnumber=2}
 C {iopin.sym} -560 -240 0 0 {name=p3 lab=VR sim_pinnumber=3}
 C {iopin.sym} -560 -210 0 0 {name=p4 lab=VDD sim_pinnumber=4}
 C {iopin.sym} -560 -180 0 0 {name=p5 lab=VSS sim_pinnumber=5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MB w=30u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MB w=20u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -70 20 -100 {lab=IREF}
 C {lab_pin.sym} 20 -100 0 1 {name=l1 lab=IREF}
 N 20 -10 20 20 {lab=VSS}

@@ -7,11 +7,12 @@ E {}
 T {pa_cg_hv: hv common gate M2, rsil divider VDD-VG2-VR, VG2 cap_cmim to VSSC,
 R-C damping branch on VG2
 ports: X D VG2 VDD VR VSS VSSC (VSS: M2 bulk and rsil bodies; VSSC: VG2 cap and damping return)} -560 -420 0 0 0.45 0.45 {}
-T {M2: 20 fingers x 100 um = 2 mm, L = 0.45 um:
-2 mm keeps the X-node pole above the band
-(4 mm lost 5 dB of S21, doc/failures.md F4);
-few long fingers keep the kit model's substrate
-resistance (0.002 ng/w ohm) low} 170 -90 0 0 0.25 0.25 {layer=4}
+T {M2: 22 fingers x 54.5 um = 1.2 mm, L = 0.45 um:
+narrow, so that the X-node capacitance keeps the
+cascode's current gain in band (2-4 mm lost 1-5 dB
+of S21, doc/failures.md F4); fingers long enough
+that the kit model's substrate resistance
+(0.002 ng/w ohm) stays near 18 ohm} 170 -90 0 0 0.25 0.25 {layer=4}
 T {R1: rsil 2 um x 40 um, about 144 ohm: upper leg
 of the VG2 divider; VG2 about 1.71 V at tt;
 VG2 source resistance about 110 ohm, so
@@ -19,7 +20,7 @@ tau(VG2) about 7 ns with CG (budget 15 ns)} 170 170 0 0 0.25 0.25 {layer=4}
 T {R2: rsil 2 um x 10 um, about 39 ohm: lower leg,
 VG2 - VR offset into the replica stack (pa_bias)} 170 390 0 0 0.25 0.25 {layer=4}
 T {CG: 9 x cmim 70 um x 70 um, about 66 pF: VG2's
-AC ground, >= 10 x Cgs2 (about 3 pF for 2 mm);
+AC ground, >= 10 x Cgs2 (about 2 pF for 1.2 mm);
 returns to VSSC only} 870 -90 0 0 0.25 0.25 {layer=4}
 T {RD: rsil 2 um x 2 um, about 11 ohm: series R
 of the R-C damping branch on VG2 (first cut)} 870 170 0 0 0.25 0.25 {layer=4}
@@ -32,7 +33,7 @@ C {iopin.sym} -560 -210 0 0 {name=p4 lab=VDD sim_pinnumber=4}
 C {iopin.sym} -560 -180 0 0 {name=p5 lab=VR sim_pinnumber=5}
 C {iopin.sym} -560 -150 0 0 {name=p6 lab=VSS sim_pinnumber=6}
 C {iopin.sym} -560 -120 0 0 {name=p7 lab=VSSC sim_pinnumber=7}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=M2 w=2000u l=0.45u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=M2 w=1200u l=0.45u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 -70 20 -100 {lab=D}
 C {lab_pin.sym} 20 -100 0 1 {name=l1 lab=D}
 N 20 -10 20 20 {lab=X}
