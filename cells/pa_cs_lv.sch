@@ -7,7 +7,7 @@ E {}
 T {pa_cs_lv: lv common-source input M1 with its rppd gate feed RG
 ports: G VB X VSS} -560 -420 0 0 0.45 0.45 {}
 T {M1: 25 fingers x 10 um = 250 um, L min: deep
-class AB, Iq about 3.75 mA at VB about 0.47 V
+class AB, Iq about 4.3 mA at VB about 0.54 V
 (tt); narrower than 600 um for K at the same
 gain, so RG can stay high (doc/failures.md F7)} 170 -130 0 0 0.25 0.25 {layer=4}
 T {RG: rppd 2 um x 11.2 um, about 1.5 kohm: gate

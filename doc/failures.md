@@ -1,0 +1,84 @@
+# Design failures met, with their causes and fixes
+
+Each entry: what failed, the run that showed it, the cause, the fix (or why it is still open).
+Figures are schematic figures at tt, 27 C, 1.8 V unless said otherwise. "Scratch runs" are the
+design team's own ngspice decks on the same kit models and netlists, before the benches existed.
+
+## F1. The plan's M1 (150-300 um at VB 0.45-0.5 V) gives no 12 mA
+- Seen: a DC sweep of one sg13_lv_nmos, W = 200 um, L = 0.13 um, Vds = 0.7 V (scratch run, tt, 27 C):
+  1.46 mA at Vgs = 0.5 V; 12-13 mA needs Vgs = 0.71-0.73 V. The plan's pair (W1 150-300 um, VB
+  0.45-0.5 V, Iq 12-15 mA) cannot hold at once on this kit.
+- Cause: the lv device carries about 7 uA/um at 0.5 V; 12 mA at 0.5 V would take about 1.7 mm.
+- Fix: the bias point was chosen for deep class AB instead of the plan's Iq: first M1 = 600 um with
+  Iq 6 mA (VB 0.50 V), then M1 = 250 um with Iq about 4.3 mA (VB 0.54 V at tt, F7).
+
+## F2. Rollett K of 0.2-0.3 from 1 to 2.45 GHz with RG = 2.1 kohm
+- Seen: scratch .sp run of the whole amplifier with the matches tuned, tt, 27 C: k_min 0.28 (at
+  1.6 GHz), S11 and S22 near 0.98 below the band, S21 up to 16 dB at 2.2 GHz.
+- Cause: lossless, high-Q matches on both sides of a stage with 15-20 dB of gain; nothing loads the
+  ports below the band. Taking L_gnd out raised the gain and made K worse (-0.4): gain, not the VG2
+  loop, set K here.
+- Fix: RG from 2.1 kohm to 0.5 kohm (rppd 2 um x 3.6 um), which loads the gate over the whole band,
+  and the input match re-synthesised for the lower Re Z(G). K min 1.12-1.6 over the nine corner
+  points (scratch .sp runs), and 1.18-1.44 at tt over temperature (sparam bench). In the second cut
+  (F7) a narrower M1 let RG return to 1.5 kohm with K min 1.16 (sparam bench, ff -40 C).
+
+## F3. The hv device's drain conductance at 2.4 GHz is 10x its DC value
+- Seen: AC admittance of one sg13_hv_nmos, 4 mm, 400 fingers, gate and source AC-grounded (scratch
+  run): 3.5 mS at 1 MHz, 32 mS at 2.4 GHz; 4.2 mS with the device off. In the cascode, 10.7 mS at D.
+- Cause: the kit's hv model carries a substrate network (rbulko = rwello = 0.002 ng/w ohm); the drain
+  junction couples drain swing into the inner bulk node, and the body effect turns it into drain
+  current. More fingers mean more substrate resistance in this model.
+- Fix: M2 drawn with fewer, longer fingers (first 20 x 100 um; in the second cut 22 x 54.5 um, where
+  more fingers gave gain at some cost in K, F7). The layout must give M2 the substrate contacts
+  that the model's finger count assumes (pending with the drawn core).
+
+## F4. A 4 mm M2 puts the X-node pole near 2 GHz
+- Seen: scratch transient runs at tt: X swings from 0.15 V to 1.14 V with the drain only half used;
+  the drain current lags M1's by about 50 degrees; |Z(X)| looking into M2's source is 13-17 ohm at
+  2.4 GHz for 1 to 4 mm. With M1 = 600 um, 4 mm gave S21 of 8.8 dB against 12.5 dB with 2 mm.
+- Cause: Cgs2 and the source junction of a 4 mm thick-oxide device (several pF) against gm2 of about
+  0.1 S at the class-AB current: the cascode's current gain falls inside the band, and M1's current
+  pulses move X instead of the drain.
+- Fix: W2 = 2 mm in the first cut, 1.2 mm in the second (F7); the knee at DC stays near 0.35 V
+  with 4 mm (scratch DC run, ss, -40 C). X still swings: see F6.
+
+## F5. A 300 ohm upper divider leg holds VG2 too low for X's swing
+- Seen: with R1 = 300 ohm, X idled at 0.56-0.80 V over the corners (scratch .op runs) and at 0.68 V at
+  tt; the transient pulled X down to 0.1-0.15 V at the current peak and M1 into triode early.
+- Cause: VG2 = VDD - R1 x I(divider); at 1.62 V there is no headroom left above VG2, and at 1.8 V a
+  300 ohm leg took 0.25 V of it.
+- Fix: R1 = 144 ohm (rsil 2 um x 40 um), the replica stack's lv diode 10 um: X idles at 0.77 V at tt
+  (quiescent bench), VG2 at 1.71 V; VG2's source resistance 110 ohm (tau about 7 ns).
+  Still open: at ff, 1.98 V X idles at 0.91 V, above the 0.85 V budget (R1 of the design review).
+
+## F6. Output P1dB 9.6 dBm at tt: soft compression from X's swing
+- Seen: psweep bench on the first cut (M1 600 um, M2 2 mm, RG 0.5 kohm, Iq 6 mA), tt, 27 C: op1db_dbm
+  9.58, gain_ss_db 12.44, gain expansion 0.30 dB, psat 11.6 dBm. Scratch sweeps with Iq 12 mA: the gain
+  falls from 4 dB below Psat.
+- Cause: X's swing (F4): for 20 mA of fundamental drain current X moves by about 0.3 V, so M1 leaves
+  saturation at the current peak while the drain still has headroom (X falls to 0.15 V at P1dB while
+  D only reaches 0.6-0.7 V).
+- Fix: see F7.
+
+## F7. Second cut: deeper class AB, a narrower M2 and a higher RG
+- Seen: a search of about 120 sizings in scratch sweeps (each with both matches re-synthesised):
+  Iq is the strongest lever on OP1dB (about 10 % less Iq: +0.3-0.5 dB OP1dB through gain expansion,
+  -0.5-0.7 dB S21); a narrower M2 (1.2-1.6 mm) gives +0.8-1.5 dB of S21 with OP1dB held; a narrower
+  M1 (250 um) buys Rollett K at equal gain, so RG can rise again.
+- Fix: M1 250 um (25 x 10 um), its replica 2 x 10 um (N = 12.5: Iq 3.75 mA by ratio, 4.3 mA measured, VB 0.54 V), M2 1.2
+  mm (22 x 54.5 um), RG 1.5 kohm, both matches re-synthesised (input coil 11.65 nH). psweep bench, tt,
+  27 C: op1db_dbm 10.40, pae_p1db_pct 27.0, gain_ss_db 14.51, expansion 0.94 dB. The budgets
+  "W1 150-300 um" and "RG 2-5 kohm" hold again; "W2 2-4 mm" moved to 1.2 mm (X-node capacitance, F4).
+- Still open: OP1dB at ss (8.35/7.41/6.39 dBm at -40/27/85 C) and at tt 85 C (9.44 dBm), psweep
+  bench; at 1.62 V VG2 sits about 50 mV below the rail and X cannot idle higher.
+
+## F8. The lv stress rows miss by 0.3 to 1.3 V at 1.98 V
+- Seen: stress bench, every corner at 1.98 V, 3 dB past each corner's input P1dB: lv |Vds| 1.52-1.88 V,
+  lv |Vgd| 2.10-2.50 V (limit 1.2 V); VG2 ripple 82-103 mV (budget 30 mV).
+- Cause: (a) with M1 off, X floats up towards VG2 - Vth2 plus the coupling of the drain's swing, and
+  VG2 rises with the rail (1.61 V at 1.62 V, 1.90 V at 1.98 V: the replica stack follows Vgs2 but the
+  divider still passes a share of the rail); (b) the high-impedance gate (RG 1.5 kohm, a series-coil
+  match with a voltage gain of about 4.5) swings to about -1.2 V at 3 dB past P1dB, in deep class AB.
+- Fix: not yet; this is the corners issue's work. The levers seen so far pull against OP1dB: a lower
+  VG2 costs about 1 dB of OP1dB per 60-70 mV, and a smaller gate swing needs a lower-impedance gate.
