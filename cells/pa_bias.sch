@@ -7,13 +7,14 @@ E {}
 T {pa_bias: M1 replica (VB) and hv-over-lv replica stack (VR)
 ports: IREF VB VR VDD VSS} -560 -420 0 0 0.45 0.45 {}
 T {MB: M1 replica, 2 of M1's 10 um fingers: N = 12.5,
-Iq = N x IREF (300 uA) = 3.75 mA, deep class AB} 170 -90 0 0 0.25 0.25 {layer=4}
+Iq = N x IREF (300 uA) = 3.75 mA by ratio (4.3 mA
+measured with M1's drain at X), deep class AB} 170 -90 0 0 0.25 0.25 {layer=4}
 T {RB: rppd 1 um x 8 um, about 2.1 kohm: with CB
 filters the mirror's noise from VB; RB x CB
 about 12 ns, the slowest bias time constant} 170 170 0 0 0.25 0.25 {layer=4}
 T {CB: cmim 60 um x 60 um, about 5.4 pF: VB's AC
 ground behind RG} 170 390 0 0 0.25 0.25 {layer=4}
-T {MHR: replica stack: one of M2's 100 um fingers,
+T {MHR: replica stack: one 100 um hv finger at L = 0.45 um,
 hv diode at VR over the lv diode at XR; sinks
 the divider current (1 to 3 mA) so that VG2
 follows Vgs2 over process and temperature} 870 -90 0 0 0.25 0.25 {layer=4}

@@ -10,9 +10,9 @@ ports: X D VG2 VDD VR VSS VSSC (VSS: M2 bulk and rsil bodies; VSSC: VG2 cap and 
 T {M2: 22 fingers x 54.5 um = 1.2 mm, L = 0.45 um:
 narrow, so that the X-node capacitance keeps the
 cascode's current gain in band (2-4 mm lost 1-5 dB
-of S21, doc/failures.md F4); fingers long enough
-that the kit model's substrate resistance
-(0.002 ng/w ohm) stays near 18 ohm} 170 -90 0 0 0.25 0.25 {layer=4}
+of S21, doc/failures.md F4); 22 fingers put the
+kit model's substrate resistance (0.002 ng/w ohm)
+at about 37 ohm} 170 -90 0 0 0.25 0.25 {layer=4}
 T {R1: rsil 2 um x 40 um, about 144 ohm: upper leg
 of the VG2 divider; VG2 about 1.71 V at tt;
 VG2 source resistance about 110 ohm, so
