@@ -42,6 +42,10 @@ lock:
 	signoff lock
 
 # The test command (README): the committed netlists equal a rebuild, the known-answer tests pass,
-# and the sign-off run ends SIGNOFF PASS or OPEN (what is open stands in signoff/pending).
+# and every configuration's sign-off run ends SIGNOFF PASS or OPEN (what is open stands in signoff/pending).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: netlist-check test
-	signoff run $(CONFIG)
+	@rc=0; for config in $(CONFIGS); do \
+	  echo "check: signoff run $$config"; signoff run $$config || rc=1; \
+	done; exit $$rc

@@ -1,23 +1,9 @@
-* psweep: thawstack-pa single-tone power sweep at 2.4 GHz (transient), and S21 at 2.4 GHz (.sp)
-*
-* Source: 50 ohm port (port 1, z0 = 50 ohm inside the source) driven by a B source EMF
-* v(emf) = v(env) sin(2 pi f0 t); v(env) is a stair of held steps of available power
-* Pin = Vs^2 / (8 x 50 ohm) (design review R7), each step's amplitude ramped linearly over
-* tramp = 2.5 periods from the step below (real edges), then held for thold.
-* Load: port 2 (50 ohm). The same two ports give S21 at 2.4 GHz (.sp), which
-* bench/psweep_post.py compares with the sweep's small-signal gain (R7).
-* The rail source vdd carries all of the amplifier's current (IREF is fed from the rail).
-* The deck writes into its run folder ($SIGNOFF_DIR):
-*   psweep_schedule.txt  the step schedule, printed from the very parameters that build v(env)
-*   psweep_sp.txt        S21 and S11 at 2.4 GHz
-*   psweep_tran.txt      time, v(emf), v(rfin), v(rfout), i(vdd), v(xpa.g), v(xpa.vg2)
-* and prints no figure itself: bench/psweep_post.py reads these files and prints the figures.
+* thawstack-pa power sweep at 2.4 GHz
+* The post script bench/psweep_post.py reads the three files this deck writes and prints the figures.
 .include spice/thawstack_pa.spice
 
-* ---- the slowest bias time constant (design review R9) ------------------------------------------
-* Each step is held >= 7 x the slowest bias time constant. 12 ns is the lead's present estimate
-* (VG2 node: budget tau(VG2) <= 15 ns in architecture.md; G: RG x C(G) <= 10 ns). The lead updates
-* this one number; everything below follows it.
+* Hold each step 7 x the slowest bias time constant (thawstack-pa design review, R9).
+* stress.py reads this one number too.
 .param tau_bias=12n
 
 * defaults for running by hand; signoff's own .param lines come after the deck and win

@@ -1,23 +1,4 @@
-"""psweep_post: the figures of bench/psweep.sp, from the files that the deck wrote in its run folder.
-
-Run by signoff after each run of the deck (post = "python3 bench/psweep_post.py"), from the project's
-root, with SIGNOFF_DIR set; by hand: python3 bench/psweep_post.py RUN_FOLDER.
-
-Reads psweep_schedule.txt (the step schedule, printed by the deck from the parameters that build
-its source), psweep_sp.txt (S21 at 2.4 GHz) and psweep_tran.txt (the transient). For each step it
-takes the last 10 periods by single-bin DFT (fundamental of v(rfout) and of the source EMF) and the
-mean rail current, and applies the drift test of design review R9 to the last two 10-period windows.
-Then bench/rfmeas.py's P1dB search (the project's one definition). Prints
-  op1db_dbm, ip1db_dbm, pae_p1db_pct, gain_ss_db, gain_expansion_db, psat_dbm, gain_ss_error_db
-  (|gain_ss - S21 at 2.4 GHz|, review R7), ref_backoff_db (input P1dB - the lowest step's power;
-  the P1dB search already fails below 20 dB, the row shows the margin)
-as 'name = number', and the per-step table as '#' comments.
-
-Any failure is an 'error:' line and exit code 1, which signoff takes as a failed run (a post script
-that exits non-zero, or prints an error line, voids the run: /opt/signoff/signoff/bench.py, _shell):
-a missing or short file, a schedule that the waveform does not follow, a sweep with no 1 dB
-compression or too little back-off, or a refused (unsettled) step that the figures rest on.
-"""
+"""Power sweep figures."""
 
 import math
 import os
@@ -30,11 +11,11 @@ import rfmeas  # noqa: E402
 
 PERIODS = 10            # the DFT window: the last 10 periods of each step (and 10 before it for drift)
 SCHEDULE_TOL_DB = 0.05  # the measured available power of each step against the deck's schedule
-FINE_DB = 1.0           # steps <= 1 dB apart within 3 dB of compression (review R7)
+FINE_DB = 1.0           # steps <= 1 dB apart within 3 dB of compression (design review R7)
 FINE_SPAN_DB = 3.0
-BACKOFF_DB = 20.0       # first step >= 20 dB below P1dB (review R7)
+BACKOFF_DB = 20.0       # first step >= 20 dB below P1dB (design review R7)
 PAST_DB = 3.0           # the sweep reaches 3 dB past P1dB
-HOLD_TAUS = 7.0         # each step held >= 7 x the slowest bias time constant (review R9)
+HOLD_TAUS = 7.0         # each step held >= 7 x the slowest bias time constant (design review R9)
 MIN_RAMP_PERIODS = 2.0  # real edges: each step's ramp spans >= 2 periods
 
 
@@ -78,7 +59,7 @@ def schedule(folder):
     named["pin_dbm"] = [named[name] for name in names]
     if named["thold"] < HOLD_TAUS * named["tau_bias"] * (1 - 1e-9):
         raise BenchError(f"each step is held {named['thold'] * 1e9:.3g} ns, less than {HOLD_TAUS:g} x tau_bias = "
-                         f"{HOLD_TAUS * named['tau_bias'] * 1e9:.3g} ns (review R9)")
+                         f"{HOLD_TAUS * named['tau_bias'] * 1e9:.3g} ns (design review R9)")
     if named["tramp"] * named["f0"] < MIN_RAMP_PERIODS * (1 - 1e-9):
         raise BenchError(f"each step ramps over {named['tramp'] * named['f0']:.3g} periods, less than {MIN_RAMP_PERIODS:g}")
     if named["thold"] < 2 * PERIODS / named["f0"]:
@@ -147,7 +128,7 @@ def main(folder):
     needed = sorted(set(range(0, found.above + 1)) | {psat_step})
     refused = [steps[k] for k in needed if not steps[k].drift.settled]
     if refused:
-        raise BenchError("unsettled step(s) that the figures need (review R9): " + "; ".join(
+        raise BenchError("unsettled step(s) that the figures need (design review R9): " + "; ".join(
             f"step {s.index} ({s.pin_dbm:.2f} dBm): {', '.join(s.drift.reasons)}" for s in refused)
             + ": hold the steps longer (tau_bias in bench/psweep.sp) or settle the bias faster")
 

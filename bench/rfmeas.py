@@ -1,20 +1,4 @@
-"""rfmeas: large-signal measurements shared by the psweep and stress benches of thawstack-pa.
-
-Plain NumPy, one equation a function:
-
-  tone        single-bin DFT of one harmonic over an integer number of periods:
-              X_k = (2/N) sum_n v[n] exp(-j 2 pi k f t_n), v(t) ~ |X_k| cos(2 pi k f t + arg X_k)
-              (k = 0 gives the window's mean, N samples spread evenly over the whole periods)
-  available_power_dbm   Pin = Vs^2 / (8 R), Vs the source EMF's amplitude, R = 50 ohm (review R7)
-  load_power_dbm        Pout = V^2 / (2 R), V the amplitude across the 50 ohm load
-  drift       the settling test of review R9: mean Idd (> 1 %), V(G) or V(VG2) (> 2 mV) between
-              the last two 10-period windows of a held step
-  pae_pct     PAE = (Pout - Pin) / Pdc, Pdc = VDD x mean rail current (all of it)
-  p1db        the project's one P1dB definition (see its docstring)
-  measure_step, read_wrdata   one held step of a stair from an ngspice wrdata file (both benches)
-
-Every failure raises an exception with a message; no function returns a number it could not measure.
-"""
+"""RF measurements of the power benches."""
 
 import dataclasses
 import math

@@ -1,29 +1,4 @@
-"""stress: peak device voltages of thawstack-pa at 3 dB past this corner's input P1dB (command bench).
-
-signoff runs it once per corner point from the project's root (the stress rows set the rail to
-1.98 V through SIGNOFF_VDD). It writes its own decks from $SIGNOFF_HEADER (models, temperature,
-vdd, lscale) + $SIGNOFF_NETLIST (the leaf cells) + spice/thawstack_pa.spice (by absolute path),
-and its own .spiceinit (one thread, the kit's four OSDI models), into $SIGNOFF_DIR, runs ngspice
-there, and exits non-zero on any simulation failure or output it cannot read.
-
-Step 1, sweep.sp: a stair of held steps of available power at this corner and rail, from
--35 dBm (>= 20 dB below P1dB: its own small-signal reference) in 1 dB steps from -18 to +8 dBm,
-each ramped over 2.5 periods and held 7 x tau_bias (tau_bias read from bench/psweep.sp, the one
-number of design review R9), tmax = T/100 as in psweep. The input P1dB comes from bench/rfmeas.py's
-P1dB search (the project's one definition); a step that it rests on and that still drifts is refused.
-
-Step 2, the stress step at Pst = IP1dB + 3 dB (design review R8), tmax = T/200, entered
-  from_zero.sp:  from zero drive: a 2.5-period ramp from 0 to Pst, then the hold;
-  from_below.sp: from the step below (Pst - 1 dB, the sweep's spacing), held 7 x tau_bias first,
-                 then a 2.5-period ramp to Pst and the hold.
-Over the WHOLE held step at Pst, ramp included, the maxima of
-  lv |Vds| = |v(X) - v(VSSI)|   (VSSI: the core's own ground on the core side of L_gnd, so that
-                                 L_gnd's bounce counts)
-  lv |Vgd| = |v(X) - v(G)|,  hv |Vds| = |v(D) - v(X)|,  hv |Vgd| = |v(D) - v(VG2)|
-and vg2_ripple_mv = half the peak-to-peak of v(VG2) over the last 10 periods of the held step.
-Prints the worst of the two entries for each, and ip1db_dbm, pin_stress_dbm and ref_backoff_db
-(input P1dB - the sweep's lowest step; the P1dB search fails below 20 dB) for the record.
-"""
+"""Stress bench: device peaks 3 dB past P1dB."""
 
 import os
 import re
@@ -67,7 +42,7 @@ def spice_number(text):
 
 
 def tau_bias():
-    """The slowest bias time constant, from its one definition at the top of bench/psweep.sp (review R9)."""
+    """The slowest bias time constant, from its one definition at the top of bench/psweep.sp (design review R9)."""
     deck = ROOT / "bench" / "psweep.sp"
     found = re.findall(r"(?im)^\.param\s+tau_bias\s*=\s*(\S+)\s*$", deck.read_text())
     if len(found) != 1:
@@ -189,7 +164,7 @@ def sweep(runner, hold):
                         min_backoff_db=20.0, max_step_db=1.0)
     refused = [s for s in steps[:found.above + 1] if not s.drift.settled]
     if refused:
-        raise BenchError("unsettled sweep step(s) that the input P1dB rests on (review R9): " + "; ".join(
+        raise BenchError("unsettled sweep step(s) that the input P1dB rests on (design review R9): " + "; ".join(
             f"step {s.index} ({s.pin_dbm:.2f} dBm): {', '.join(s.drift.reasons)}" for s in refused))
     print(f"# step 1: gain_ss {found.gain_ss_db:.3f} dB, input P1dB {found.ip1db_dbm:.3f} dBm, "
           f"output P1dB {found.op1db_dbm:.3f} dBm (between steps {found.below + 1} and {found.above + 1})")
@@ -206,13 +181,17 @@ def peaks(wave, start, end):
     if inside.sum() < 200 * (end - start) / T0 * 0.9:
         raise BenchError(f"only {inside.sum()} time points in the held step: tmax <= T/200 not met")
     g, x, d, vg2, vssi = (wave[f"v(xpa.{node})"][inside] for node in ("g", "x", "d", "vg2", "vssi"))
+
+    # Take VG2's ripple against the core ground, so the ground's bounce through L_gnd is not counted.
     last = (t >= end - PERIODS * T0 - 1e-15) & (t <= end + 1e-15)
+    vg2_core = wave["v(xpa.vg2)"][last] - wave["v(xpa.vssi)"][last]
     return {
         "lv_vds_peak_v": float(np.max(np.abs(x - vssi))),
         "lv_vgd_peak_v": float(np.max(np.abs(x - g))),
+        "lv_vgs_peak_v": float(np.max(np.abs(g - vssi))),
         "hv_vds_peak_v": float(np.max(np.abs(d - x))),
         "hv_vgd_peak_v": float(np.max(np.abs(d - vg2))),
-        "vg2_ripple_mv": float(1e3 * (np.max(wave["v(xpa.vg2)"][last]) - np.min(wave["v(xpa.vg2)"][last])) / 2),
+        "vg2_ripple_mv": float(1e3 * (np.max(vg2_core) - np.min(vg2_core)) / 2),
     }
 
 

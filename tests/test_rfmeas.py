@@ -1,8 +1,4 @@
-"""Known-answer tests of bench/rfmeas.py (and of bench/psweep_post.py on synthetic files).
-
-Each answer is known in closed form, or by Gauss-Legendre quadrature written here, apart from the
-code under test. Run: python3 -m pytest -q tests/test_rfmeas.py
-"""
+"""Known-answer tests of the RF measurements."""
 
 import math
 import os
