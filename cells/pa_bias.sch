@@ -37,7 +37,7 @@ N 0 -170 0 60 {lab=VSS}
 N 0 -200 40 -200 {lab=VSS}
 C {lab_pin.sym} 40 -200 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -260 0 0 {name=l7 sig_type=std_logic lab=NB}
-C {sg13g2_pr/rppd.sym} 250 -200 0 0 {name=RB w=1u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -200 0 0 {name=RB w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 250 -170 250 -110 {lab=VB}
 N 250 -110 250 -90 {lab=VB}
 N 250 -110 1200 -110 {lab=VB}
@@ -85,9 +85,9 @@ C {sg13g2_pr/rppd.sym} 850 -160 0 0 {name=RLEVEL w=10u l=3.2u model=rppd body=VS
 N 850 -130 850 60 {lab=VSS}
 T {RCAS: rppd 1 x 7 um, about 1.9 kohm: lifts IREF\nabout 0.57 V above NB to bias MCAS, so the\nmirror has no zero-current state} 30 -480 0 0 0.25 0.25 {layer=4}
 T {MB: M1's replica, one of its 10 um fingers:\nM1 (50 fingers) idles at about 46 x IREF,\nIq 13-15 mA} -300 -160 0 0 0.25 0.25 {layer=4}
-T {RB, CB: rppd 1 x 6 um (1.6 kohm),\ncmim 70 x 70 um (7 pF): VB is 10 ohm\nat 2.4 GHz behind RG; 12 ns} 270 -80 0 0 0.25 0.25 {layer=4}
+T {RB, CB: rppd 1 x 3.2 um (0.9 kohm),\ncmim 70 x 70 um (7 pF): VB is 10 ohm\nat 2.4 GHz behind RG; 10-12 ns} 270 -80 0 0 0.25 0.25 {layer=4}
 T {MLR: two of M1's fingers:\n0.5 mA into the pmos mirror} 610 -270 0 0 0.25 0.25 {layer=4}
 T {MCAS: hv cascode, holds MLR's drain\nnear 0.3 V at any rail (lv <= 1.2 V)} 100 -370 0 0 0.25 0.25 {layer=4}
 T {MPD, MPS: lv pmos at L = 1 um, ratio 9 (4.5 mA), wide\nfor a low dropout: MPS in saturation at 0.21 V\n(ss, -40 C, 1.62 V), so VR ignores the rail} 300 -740 0 0 0.25 0.25 {layer=4}
 T {MHR: M2's replica, one of its 300 um\nunits: VR follows Vgs2 over process\nand temperature} 900 -350 0 0 0.25 0.25 {layer=4}
-T {RLEVEL: rppd 10 x 3.2 um, about 90 ohm:\nsets the replica's source near X's idle\nwithin VG2 <= VDD - 0.19 V at 1.62 V; rppd\nfor its low TC; VR's output about 130 ohm} 880 -210 0 0 0.25 0.25 {layer=4}
+T {RLEVEL: rppd 10 x 3.2 um, about 90 ohm:\nsets the replica's source near X's idle\nwithin VG2 <= VDD - 0.19 V at 1.62 V; rppd\nfor its low TC; VR's output 110-150 ohm} 880 -210 0 0 0.25 0.25 {layer=4}
