@@ -24,8 +24,15 @@ tran 0.1n 300n 0 0.5n
 meas tran vg2_lo avg v(xpa.vg2) from=240n to=300n
 meas tran x_lo avg v(xpa.x) from=240n to=300n
 meas tran vss_lo avg v(xpa.vssi) from=240n to=300n
-if length(vg2_lo) = 0 or length(x_lo) = 0 or length(vss_lo) = 0
+meas tran vg2_lo_early avg v(xpa.vg2) from=180n to=240n
+if length(vg2_lo) = 0 or length(x_lo) = 0 or length(vss_lo) = 0 or length(vg2_lo_early) = 0
   echo "vg2_rail: ERROR a measure of the low rail found nothing"
+  quit 1
+end
+
+* refuse a VG2 still drifting by more than 2 mV
+if abs(vg2_lo - vg2_lo_early) > 2m
+  echo "vg2_rail: ERROR VG2 still drifts at 1.62 V"
   quit 1
 end
 
