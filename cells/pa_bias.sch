@@ -69,7 +69,7 @@ N 550 -530 510 -530 {lab=VDD}
 C {lab_pin.sym} 510 -530 0 0 {name=l4 sig_type=std_logic lab=VDD}
 N 850 -530 890 -530 {lab=VDD}
 C {lab_pin.sym} 890 -530 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 830 -300 0 0 {name=MHR w=300u l=0.45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 830 -300 0 0 {name=MHR w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 850 -500 850 -400 {lab=VR}
 N 850 -400 850 -330 {lab=VR}
 N 850 -400 770 -400 {lab=VR}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 890 -300 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 850 -270 850 -230 {lab=XR}
 N 850 -230 850 -190 {lab=XR}
 C {lab_pin.sym} 850 -230 0 1 {name=l10 sig_type=std_logic lab=XR}
-C {sg13g2_pr/rppd.sym} 850 -160 0 0 {name=RLEVEL w=10u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 -160 0 0 {name=RLEVEL w=10u l=3.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 850 -130 850 60 {lab=VSS}
 T {RCAS: rppd 1 x 7 um, about 1.9 kohm: lifts IREF\nabout 0.57 V above NB to bias MCAS, so the\nmirror has no zero-current state} 30 -480 0 0 0.25 0.25 {layer=4}
 T {MB: M1's replica, one of its 10 um fingers:\nM1 (50 fingers) idles at about 46 x IREF,\nIq 13-15 mA} -300 -160 0 0 0.25 0.25 {layer=4}
@@ -89,5 +89,5 @@ T {RB, CB: rppd 1 x 3.2 um (0.9 kohm),\ncmim 70 x 70 um (7 pF): VB is 10 ohm\nat
 T {MLR: two of M1's fingers:\n0.5 mA into the pmos mirror} 610 -270 0 0 0.25 0.25 {layer=4}
 T {MCAS: hv cascode, holds MLR's drain\nnear 0.3 V at any rail (lv <= 1.2 V)} 100 -370 0 0 0.25 0.25 {layer=4}
 T {MPD, MPS: lv pmos at L = 1 um, ratio 9 (4.5 mA), wide\nfor a low dropout: MPS in saturation at 0.21 V\n(ss, -40 C, 1.62 V), so VR ignores the rail} 300 -740 0 0 0.25 0.25 {layer=4}
-T {MHR: M2's replica, one of its 300 um\nunits: VR follows Vgs2 over process\nand temperature} 900 -350 0 0 0.25 0.25 {layer=4}
-T {RLEVEL: rppd 10 x 3.2 um, about 90 ohm:\nsets the replica's source near X's idle\nwithin VG2 <= VDD - 0.19 V at 1.62 V; rppd\nfor its low TC; VR's output 110-150 ohm} 880 -210 0 0 0.25 0.25 {layer=4}
+T {MHR: M2's replica, one of its 300 um\nunits (30 fingers of 10 um): VR follows\nVgs2 over process and temperature} 900 -350 0 0 0.25 0.25 {layer=4}
+T {RLEVEL: rppd 10 x 3.3 um, about 93 ohm:\nsets the replica's source near X's idle\nwithin VG2 <= VDD - 0.19 V at 1.62 V; rppd\nfor its low TC; VR's output 110-150 ohm} 880 -210 0 0 0.25 0.25 {layer=4}
