@@ -1,7 +1,7 @@
 Second review of the plan: the cases that held
 ==============================================
 
-The second review (issue 4) read the plan and the specification and simulated nothing. Each case
+A second review read the plan and the specification and simulated nothing. Each case
 below was checked against the first cut; this page keeps, in the project's own words, the cases that
 held for the plan, and what now guards each. The review table (``doc/review.md``) carries their state.
 

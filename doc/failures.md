@@ -80,5 +80,49 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   VG2 rises with the rail (1.61 V at 1.62 V, 1.90 V at 1.98 V: the replica stack follows Vgs2 but the
   divider still passes a share of the rail); (b) the high-impedance gate (RG 1.5 kohm, a series-coil
   match with a voltage gain of about 4.5) swings to about -1.2 V at 3 dB past P1dB, in deep class AB.
-- Fix: not yet; this is the corners issue's work. The levers seen so far pull against OP1dB: a lower
-  VG2 costs about 1 dB of OP1dB per 60-70 mV, and a smaller gate swing needs a lower-impedance gate.
+- Fix: revision 2 of the stack (F9 onward): VG2 fed from a current source and referred to the core
+  ground, M2 split into parallel instances, a wider M1 behind a low-Q gate.
+
+## F9. An lv diode under the replica of M2 leaves the VR feed no headroom
+- Seen: scratch DC runs of pa_bias with a stand-in stack, ss, -40 C, 1.62 V: an lv diode as the level
+  under MHR needs at least 0.6 V, so VR sat near 1.6 V and the pmos feed left saturation.
+- Cause: Vgs of the lv diode plus Vgs of the hv replica exceed the rail less the feed's dropout.
+- Fix: RLEVEL, an rppd of about 93 ohm (low temperature drift), under MHR; the lv finger XMLR serves as
+  the mirror's input instead.
+
+## F10. The VR mirror had a stable zero-current state
+- Seen: scratch transient from a rail ramp: VR sat at 45 mV; a 50 kohm start-up resistor was swamped
+  by the divider's lower leg R2.
+- Cause: the hv cascode MCAS had its gate on VR, so no current in the mirror held VR at zero.
+- Fix: MCAS's gate on the IREF pin, lifted about 0.57 V by RCAS (rppd 1.9 kohm); the bias starts
+  from a 0 to 1.98 V rail ramp at all nine corner points (scratch runs).
+
+## F11. A 0.15 V dropout lets VG2 follow the rail by 60-86 mV
+- Seen: vg2_rail bench on scratch stand-ins, ss: the shift was 60-86 mV with VG2 at VDD - 0.15 V at 1.62 V.
+- Cause: the lv pmos reaches only 80-90 % of its saturated current at 0.13 V source-drain.
+- Fix: a wide pmos at L = 1 um (MPS 6750 um, ratio 9 to MPD), and VG2 capped at about VDD - 0.19 V at
+  1.62 V: shift 19-42 mV. The thawstack-pa architecture's VDD - 0.15 V budget moved to 0.19 V for it.
+
+## F12. rsil's temperature drift lifts VG2 when hot
+- Seen: scratch runs: VG2 about 38 mV higher at 85 C than at 27 C, with R2 of 1 kohm; ss, 85 C, 1.62 V
+  became the tightest headroom point (MPS 0.184 V against a saturation voltage of 0.179 V).
+- Cause: rsil's +3100 ppm/K raises the replica current through the divider's lower leg.
+- Fix: R2 at 2 kohm (less of the feed through it), sized at ss, 85 C.
+
+## F13. VG2 and VB settled slower than the power sweep holds for
+- Seen: scratch current-step runs: tau(VG2) 15-18.6 ns with R1 at 32 ohm and a 600 um MHR; RB x CB
+  13-19 ns with RB at 2 kohm, against the 12 ns the power sweep holds for.
+- Fix: R1 9 ohm, MHR one 300 um unit fed 4.5 mA (VR's output 110-150 ohm), RB 0.9 kohm.
+
+## F14. A replica drawn with other fingers than M2 is off by 18 mV
+- Seen: MHR with 50 um fingers set VG2 18 mV off its value with 10 um fingers (scratch DC, tt).
+- Cause: the hv model's width dependence (and its per-instance gate and substrate network).
+- Fix: MHR drawn as one of M2's units, 30 fingers of 10 um.
+
+## F15. X cannot idle in its 0.6-0.85 V window with VG2 below the rail's dropout
+- Seen: vg2_rail bench with the revision-2 stack (schematic, scratch configuration): X idles at
+  0.39-0.53 V at the nine corner points and both rails.
+- Cause: about 3 mm of M2 at Iq needs Vgs2 of about 0.98 V at ss, -40 C; X at 0.6 V would need VG2 of
+  about 1.58 V on a 1.62 V rail, where the feed must drop 0.19 V (F11).
+- Fix: none that keeps both budgets: the stretch row x_idle_window stays missed, with the figure in
+  signoff/pending. The lower X leaves more room for the lv stress rows at ff.
