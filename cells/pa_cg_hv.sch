@@ -4,66 +4,141 @@ K {}
 V {}
 S {}
 E {}
-T {pa_cg_hv: hv common gate M2, rsil divider VDD-VG2-VR, VG2 cap_cmim to VSSC,
-R-C damping branch on VG2
-ports: X D VG2 VDD VR VSS VSSC (VSS: M2 bulk and rsil bodies; VSSC: VG2 cap and damping return)} -560 -420 0 0 0.45 0.45 {}
-T {M2: 22 fingers x 54.5 um = 1.2 mm, L = 0.45 um:
-narrow, so that the X-node capacitance keeps the
-cascode's current gain in band (2-4 mm lost 1-5 dB
-of S21, doc/failures.md F4); 22 fingers put the
-kit model's substrate resistance (0.002 ng/w ohm)
-at about 37 ohm} 170 -90 0 0 0.25 0.25 {layer=4}
-T {R1: rsil 2 um x 40 um, about 144 ohm: upper leg
-of the VG2 divider; VG2 about 1.71 V at tt;
-VG2 source resistance about 110 ohm, so
-tau(VG2) about 7 ns with CG (budget 15 ns)} 170 170 0 0 0.25 0.25 {layer=4}
-T {R2: rsil 2 um x 10 um, about 39 ohm: lower leg,
-VG2 - VR offset into the replica stack (pa_bias)} 170 390 0 0 0.25 0.25 {layer=4}
-T {CG: 9 x cmim 70 um x 70 um, about 66 pF: VG2's
-AC ground, >= 10 x Cgs2 (about 2 pF for 1.2 mm);
-returns to VSSC only} 870 -90 0 0 0.25 0.25 {layer=4}
-T {RD: rsil 2 um x 2 um, about 11 ohm: series R
-of the R-C damping branch on VG2 (first cut)} 870 170 0 0 0.25 0.25 {layer=4}
-T {CD: cmim 20 um x 20 um, about 0.6 pF: C of the
-damping branch, returns to VSSC (first cut)} 870 390 0 0 0.25 0.25 {layer=4}
-C {ipin.sym} -540 -300 0 0 {name=p1 lab=X sim_pinnumber=1}
-C {opin.sym} -560 -270 0 0 {name=p2 lab=D sim_pinnumber=2}
-C {iopin.sym} -560 -240 0 0 {name=p3 lab=VG2 sim_pinnumber=3}
-C {iopin.sym} -560 -210 0 0 {name=p4 lab=VDD sim_pinnumber=4}
-C {iopin.sym} -560 -180 0 0 {name=p5 lab=VR sim_pinnumber=5}
-C {iopin.sym} -560 -150 0 0 {name=p6 lab=VSS sim_pinnumber=6}
-C {iopin.sym} -560 -120 0 0 {name=p7 lab=VSSC sim_pinnumber=7}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=M2 w=1200u l=0.45u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 -70 20 -100 {lab=D}
-C {lab_pin.sym} 20 -100 0 1 {name=l1 lab=D}
-N 20 -10 20 20 {lab=X}
-C {lab_pin.sym} 20 20 0 1 {name=l2 lab=X}
-N -20 -40 -60 -40 {lab=VG2}
-C {lab_pin.sym} -60 -40 0 0 {name=l3 lab=VG2}
-N 20 -40 90 -40 {lab=VSS}
-C {lab_pin.sym} 90 -40 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/rsil.sym} 0 220 0 0 {name=R1 w=2u l=40u model=rsil body=VSS spiceprefix=X b=0 m=1}
-N 0 190 0 160 {lab=VDD}
-C {lab_pin.sym} 0 160 0 1 {name=l5 lab=VDD}
-N 0 250 0 280 {lab=VG2}
-C {lab_pin.sym} 0 280 0 1 {name=l6 lab=VG2}
-C {sg13g2_pr/rsil.sym} 0 440 0 0 {name=R2 w=2u l=10u model=rsil body=VSS spiceprefix=X b=0 m=1}
-N 0 410 0 380 {lab=VG2}
-C {lab_pin.sym} 0 380 0 1 {name=l7 lab=VG2}
-N 0 470 0 500 {lab=VR}
-C {lab_pin.sym} 0 500 0 1 {name=l8 lab=VR}
-C {sg13g2_pr/cap_cmim.sym} 700 -40 0 0 {name=CG model=cap_cmim w=70u l=70u m=9 spiceprefix=X}
-N 700 -70 700 -100 {lab=VG2}
-C {lab_pin.sym} 700 -100 0 1 {name=l9 lab=VG2}
-N 700 -10 700 20 {lab=VSSC}
-C {lab_pin.sym} 700 20 0 1 {name=l10 lab=VSSC}
-C {sg13g2_pr/rsil.sym} 700 220 0 0 {name=RD w=2u l=2u model=rsil body=VSS spiceprefix=X b=0 m=1}
-N 700 190 700 160 {lab=VG2}
-C {lab_pin.sym} 700 160 0 1 {name=l11 lab=VG2}
-N 700 250 700 280 {lab=VD1}
-C {lab_pin.sym} 700 280 0 1 {name=l12 lab=VD1}
-C {sg13g2_pr/cap_cmim.sym} 700 440 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-N 700 410 700 380 {lab=VD1}
-C {lab_pin.sym} 700 380 0 1 {name=l13 lab=VD1}
-N 700 470 700 500 {lab=VSSC}
-C {lab_pin.sym} 700 500 0 1 {name=l14 lab=VSSC}
+T {pa_cg_hv: hv common gate} -420 -420 0 0 0.45 0.45 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M2A w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 -30 20 -120 {lab=D}
+N 20 30 20 120 {lab=X}
+N -20 0 -50 0 {lab=VG2}
+C {lab_pin.sym} -50 0 0 0 {name=l1 lab=VG2}
+N 20 0 50 0 {lab=VSS}
+C {lab_pin.sym} 50 0 0 1 {name=l2 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 0 0 0 {name=M2B w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 180 -30 180 -120 {lab=D}
+N 180 30 180 120 {lab=X}
+N 140 0 110 0 {lab=VG2}
+C {lab_pin.sym} 110 0 0 0 {name=l3 lab=VG2}
+N 180 0 210 0 {lab=VSS}
+C {lab_pin.sym} 210 0 0 1 {name=l4 lab=VSS}
+N 20 -120 180 -120 {lab=D}
+N 20 120 180 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=M2C w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 340 -30 340 -120 {lab=D}
+N 340 30 340 120 {lab=X}
+N 300 0 270 0 {lab=VG2}
+C {lab_pin.sym} 270 0 0 0 {name=l5 lab=VG2}
+N 340 0 370 0 {lab=VSS}
+C {lab_pin.sym} 370 0 0 1 {name=l6 lab=VSS}
+N 180 -120 340 -120 {lab=D}
+N 180 120 340 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=M2D w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 500 -30 500 -120 {lab=D}
+N 500 30 500 120 {lab=X}
+N 460 0 430 0 {lab=VG2}
+C {lab_pin.sym} 430 0 0 0 {name=l7 lab=VG2}
+N 500 0 530 0 {lab=VSS}
+C {lab_pin.sym} 530 0 0 1 {name=l8 lab=VSS}
+N 340 -120 500 -120 {lab=D}
+N 340 120 500 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=M2E w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 660 -30 660 -120 {lab=D}
+N 660 30 660 120 {lab=X}
+N 620 0 590 0 {lab=VG2}
+C {lab_pin.sym} 590 0 0 0 {name=l9 lab=VG2}
+N 660 0 690 0 {lab=VSS}
+C {lab_pin.sym} 690 0 0 1 {name=l10 lab=VSS}
+N 500 -120 660 -120 {lab=D}
+N 500 120 660 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M2F w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 820 -30 820 -120 {lab=D}
+N 820 30 820 120 {lab=X}
+N 780 0 750 0 {lab=VG2}
+C {lab_pin.sym} 750 0 0 0 {name=l11 lab=VG2}
+N 820 0 850 0 {lab=VSS}
+C {lab_pin.sym} 850 0 0 1 {name=l12 lab=VSS}
+N 660 -120 820 -120 {lab=D}
+N 660 120 820 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=M2G w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 980 -30 980 -120 {lab=D}
+N 980 30 980 120 {lab=X}
+N 940 0 910 0 {lab=VG2}
+C {lab_pin.sym} 910 0 0 0 {name=l13 lab=VG2}
+N 980 0 1010 0 {lab=VSS}
+C {lab_pin.sym} 1010 0 0 1 {name=l14 lab=VSS}
+N 820 -120 980 -120 {lab=D}
+N 820 120 980 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=M2H w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1140 -30 1140 -120 {lab=D}
+N 1140 30 1140 120 {lab=X}
+N 1100 0 1070 0 {lab=VG2}
+C {lab_pin.sym} 1070 0 0 0 {name=l15 lab=VG2}
+N 1140 0 1170 0 {lab=VSS}
+C {lab_pin.sym} 1170 0 0 1 {name=l16 lab=VSS}
+N 980 -120 1140 -120 {lab=D}
+N 980 120 1140 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M2I w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1300 -30 1300 -120 {lab=D}
+N 1300 30 1300 120 {lab=X}
+N 1260 0 1230 0 {lab=VG2}
+C {lab_pin.sym} 1230 0 0 0 {name=l17 lab=VG2}
+N 1300 0 1330 0 {lab=VSS}
+C {lab_pin.sym} 1330 0 0 1 {name=l18 lab=VSS}
+N 1140 -120 1300 -120 {lab=D}
+N 1140 120 1300 120 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M2J w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1460 -30 1460 -120 {lab=D}
+N 1460 30 1460 120 {lab=X}
+N 1420 0 1390 0 {lab=VG2}
+C {lab_pin.sym} 1390 0 0 0 {name=l19 lab=VG2}
+N 1460 0 1490 0 {lab=VSS}
+C {lab_pin.sym} 1490 0 0 1 {name=l20 lab=VSS}
+N 1300 -120 1460 -120 {lab=D}
+N 1300 120 1460 120 {lab=X}
+C {opin.sym} 1620 -120 0 0 {name=p2 lab=D sim_pinnumber=2}
+N 1460 -120 1620 -120 {lab=D}
+C {ipin.sym} -420 120 0 0 {name=p1 lab=X sim_pinnumber=1}
+N -420 120 20 120 {lab=X}
+C {ipin.sym} -420 300 0 0 {name=p4 lab=VR sim_pinnumber=4}
+C {sg13g2_pr/rsil.sym} 0 360 0 0 {name=R1 w=4u l=27u model=rsil body=VSS spiceprefix=X b=0 m=1}
+N -420 300 0 300 {lab=VR}
+N 0 300 0 330 {lab=VR}
+N 0 390 0 450 {lab=VG2}
+C {iopin.sym} -420 450 0 0 {name=p3 lab=VG2 sim_pinnumber=3}
+N -420 450 0 450 {lab=VG2}
+C {sg13g2_pr/rsil.sym} 200 510 0 0 {name=R2 w=1u l=142u model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 0 450 200 450 {lab=VG2}
+N 200 450 200 480 {lab=VG2}
+C {iopin.sym} -420 640 0 0 {name=p5 lab=VSS sim_pinnumber=5}
+N 200 540 200 640 {lab=VSS}
+N 200 640 -420 640 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 510 0 0 {name=CG model=cap_cmim w=70u l=70u m=10 spiceprefix=X}
+N 200 450 400 450 {lab=VG2}
+N 400 450 400 480 {lab=VG2}
+C {sg13g2_pr/rsil.sym} 600 510 0 0 {name=RD w=2u l=2u model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 400 450 600 450 {lab=VG2}
+N 600 450 600 480 {lab=VG2}
+C {sg13g2_pr/cap_cmim.sym} 600 620 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+N 600 540 600 590 {lab=VD1}
+C {lab_pin.sym} 600 560 0 0 {name=l21 lab=VD1}
+N 400 540 400 720 {lab=VSSC}
+N 600 650 600 720 {lab=VSSC}
+N 400 720 600 720 {lab=VSSC}
+N 600 720 800 720 {lab=VSSC}
+C {iopin.sym} 800 720 0 0 {name=p6 lab=VSSC sim_pinnumber=6}
+T {M2A-M2J: ten instances of 30 fingers x 10 um = 300 um,
+L 0.45 um, 3 mm in all: each instance carries the model's
+fixed 35 ohm gate resistance, so ten put 3.5 ohm at the gate;
+10 um is the top of the hv card's finger range (0.3-10 um),
+where the substrate resistance 0.002/w is 200 ohm per
+instance; 300 um gives 80 mA at ss, 85 C, VG2 1.45 V} 40 -330 0 0 0.25 0.25 {layer=4}
+T {R1: rsil 4 um x 27 um, 49 ohm: upper leg from VR;
+VG2 source resistance about 47 ohm, so tau(VG2)
+about 3.5 ns with CG (budget 15 ns)} -400 200 0 0 0.25 0.25 {layer=4}
+T {R2: rsil 1 um x 142 um, 0.98 kohm: lower leg,
+VG2 about 0.95 VR (values the bias designer sets)} 120 800 0 0 0.25 0.25 {layer=4}
+T {CG: 10 x cmim 70 um x 70 um, 74 pF:
+15 x Cgs2 (4.7 pF at X grounded, tt);
+returns to VSSC only} 700 280 0 0 0.25 0.25 {layer=4}
+T {RD: rsil 2 um x 2 um, 11 ohm: R of the
+R-C damping branch on VG2} 700 420 0 0 0.25 0.25 {layer=4}
+T {CD: cmim 20 um x 20 um, 0.6 pF: its C;
+K moved by less than 0.03 from 0.6 to 15 pF} 700 560 0 0 0.25 0.25 {layer=4}

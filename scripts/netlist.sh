@@ -41,7 +41,7 @@ export XSCHEM_USER_LIBRARY_PATH
 ports() {
     case $1 in
         pa_cs_lv)     echo "G VB X VSS" ;;
-        pa_cg_hv)     echo "X D VG2 VDD VR VSS VSSC" ;;
+        pa_cg_hv)     echo "X D VG2 VR VSS VSSC" ;;
         pa_bias)      echo "IREF VB VR VDD VSS" ;;
         pa_match_in)  echo "RFIN G VSS" ;;
         pa_match_out) echo "D RFOUT VDD VSS" ;;
