@@ -27,7 +27,7 @@ N -250 -200 450 -200 {lab=VDD}
 N 450 -200 450 -140 {lab=VDD}
 N 450 -80 450 -30 {lab=VDEC}
 C {lab_pin.sym} 450 -50 0 0 {name=l1 lab=VDEC}
-C {sg13g2_pr/cap_cmim.sym} 450 0 0 0 {name=CDEC model=cap_cmim w=70u l=70u m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 0 0 0 {name=CDEC model=cap_cmim w=70u l=70u m=25 spiceprefix=X}
 N 450 30 450 200 {lab=VSS}
 N 50 200 450 200 {lab=VSS}
 T {LCH: coil_q10, 3 nH: drain choke; with CB
@@ -40,6 +40,7 @@ the high-pass L-match; D sees
 about 45 ohm at 4-8 GHz} 90 100 0 0 0.25 0.25 {layer=4}
 T {RDEC, CDEC: rail decoupling from VDD to the
 on-chip ground, rsil 20 um x 1 um (0.8 ohm) in
-series with 15 x cmim 70 um x 70 um (110 pF):
+series with 25 x cmim 70 um x 70 um (184 pF):
 damps L_gnd, which with M2's drain and gate
-capacitance otherwise makes K < 0 at 3-8 GHz} 520 -190 0 0 0.25 0.25 {layer=4}
+capacitance otherwise makes K < 0 at 3-8 GHz;
+184 pF keeps the L_gnd tank below 0.8 GHz at lscale 2} 520 -190 0 0 0.25 0.25 {layer=4}

@@ -7,11 +7,11 @@ XCS G VB X VSS pa_cs_lv
 XCG X D VG2 VR VSS VSSC pa_cg_hv
 
 * Wire loads: estimated routing capacitance of the undrawn core (remove when drawn).
-* G: gate strap along the 500 um M1 (50 fingers) and the rppd feed, about 30 fF.
+* G: gate strap along the 700 um M1 (70 fingers) and the rppd feed, about 40 fF.
 * X: strap from M1's drain to the ten M2 sources, about 40 fF.
 * D: drain strap over the ten 300 um M2 instances to the pad side, about 120 fF.
 * VG2: gate strap of the ten M2 instances to the cap_cmim bank, about 50 fF.
-CWG G VSS 30f
+CWG G VSS 40f
 CWX X VSS 40f
 CWD D VSS 120f
 CWV VG2 VSS 50f
