@@ -98,13 +98,13 @@ N 1460 -120 1620 -120 {lab=D}
 C {ipin.sym} -420 120 0 0 {name=p1 lab=X sim_pinnumber=1}
 N -420 120 20 120 {lab=X}
 C {ipin.sym} -420 300 0 0 {name=p4 lab=VR sim_pinnumber=4}
-C {sg13g2_pr/rsil.sym} 0 360 0 0 {name=R1 w=4u l=27u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 360 0 0 {name=R1 w=4u l=4u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N -420 300 0 300 {lab=VR}
 N 0 300 0 330 {lab=VR}
 N 0 390 0 450 {lab=VG2}
 C {iopin.sym} -420 450 0 0 {name=p3 lab=VG2 sim_pinnumber=3}
 N -420 450 0 450 {lab=VG2}
-C {sg13g2_pr/rsil.sym} 200 510 0 0 {name=R2 w=1u l=142u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 510 0 0 {name=R2 w=1u l=285u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 0 450 200 450 {lab=VG2}
 N 200 450 200 480 {lab=VG2}
 C {iopin.sym} -420 640 0 0 {name=p5 lab=VSS sim_pinnumber=5}
@@ -130,11 +130,12 @@ fixed 35 ohm gate resistance, so ten put 3.5 ohm at the gate;
 10 um is the top of the hv card's finger range (0.3-10 um),
 where the substrate resistance 0.002/w is 200 ohm per
 instance; 300 um gives 80 mA at ss, 85 C, VG2 1.45 V} 40 -330 0 0 0.25 0.25 {layer=4}
-T {R1: rsil 4 um x 27 um, 49 ohm: upper leg from VR;
-VG2 source resistance about 47 ohm, so tau(VG2)
-about 3.5 ns with CG (budget 15 ns)} -400 200 0 0 0.25 0.25 {layer=4}
-T {R2: rsil 1 um x 142 um, 0.98 kohm: lower leg,
-VG2 about 0.95 VR (values the bias designer sets)} 120 800 0 0 0.25 0.25 {layer=4}
+T {R1: rsil 4 um x 4 um, 9 ohm: upper leg from VR;
+small, so VG2 keeps VR's Vgs2 tracking and
+tau(VG2) stays about 12 ns with CG (budget 15 ns)} -400 200 0 0 0.25 0.25 {layer=4}
+T {R2: rsil 1 um x 285 um, 2 kohm: lower leg, VG2
+about 0.995 VR; high, so rsil's drift adds little
+current to the replica when hot} 120 800 0 0 0.25 0.25 {layer=4}
 T {CG: 10 x cmim 70 um x 70 um, 74 pF:
 15 x Cgs2 (4.7 pF at X grounded, tt);
 returns to VSSC only} 700 280 0 0 0.25 0.25 {layer=4}
