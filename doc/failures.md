@@ -126,3 +126,38 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   about 1.58 V on a 1.62 V rail, where the feed must drop 0.19 V (F11).
 - Fix: none that keeps both budgets: the stretch row x_idle_window stays missed, with the figure in
   signoff/pending. The lower X leaves more room for the lv stress rows at ff.
+
+## F16. Rollett K of -0.4 at 3-8 GHz once the matches return to the core ground
+- Seen: scratch .sp runs of revision 2 at tt: K -0.4 at 3-8 GHz, |S22| above 1 at 3-4 GHz.
+- Cause: L_gnd is shared by M1's source and, through L_c and CG, by M2's gate; M2's drain and gate
+  capacitance couple D into the core ground, so the ground's inductance closes a loop.
+- Fix: a damped rail decap in pa_match_out (184 pF through 0.8 ohm of rsil, VDD to the core ground),
+  a 20 ohm rsil in series with the gate, and a high-pass output match: K >= 1.71 at every corner point
+  at lscale 1 and 2 (scratch runs with an ideal VR, then the sparam bench).
+
+## F17. Negative resistance at the gate with a low-pass output match
+- Seen: scratch .ac run at tt: -19 ohm at G near 5 GHz.
+- Cause: the low-pass output match made D inductive above the band, and Cgd1 with the cascode fed it back.
+- Fix: a high-pass output match (series 5.4 pF, shunt coil 6 nH); D sees about 45 ohm at 4-8 GHz.
+
+## F18. A 110 pF rail decap resonates with L_gnd near 0.9 GHz
+- Seen: K 0.52 at 0.93 GHz with lscale = 2 (scratch .sp run).
+- Fix: 184 pF behind 0.8 ohm, which damps the resonance.
+
+## F19. OP1dB 9.2 dBm at ss, 85 C with 14.6 mA idle; 9.9 dBm with the bias's 19 mA
+- Seen: scratch psweep runs with an ideal VR (Iq 14.6 mA: 9.2 dBm), then the psweep bench with the
+  integrated pa_bias (M1's replica one 10 um finger: Iq 19 mA, 9.91 dBm, PAE 19.1 %), ss, 85 C.
+- Cause: soft gm compression of a shallow class-AB bias; the stack's gain compresses before the
+  drain swing runs out.
+- Fix: the output match load-pulled at ss, 1.62 V, 85 C, and a deeper bias: M1's replica 15 um (Iq
+  about 14 mA): 10.85 dBm, PAE 23.1 % (psweep bench, ss, 85 C). Widening the replica alone lowered VR's
+  feed too, since MLR mirrors the same node (7.6 dBm at 15 um, 3.2 dBm at 20 um): MLR now scales with it.
+
+## F20. The gate passes 1.2 V above the core ground with a 500 um M1
+- Seen: stress bench, tt, -40 C, 1.98 V, 3 dB past P1dB: lv |Vgs| 1.25 V; 0.55 V of gate amplitude at P1dB.
+- Fix: M1 700 um (70 fingers of 10 um), which needs 0.43-0.46 V at P1dB; the 500 um budget moved.
+
+## F21. xschem gave internal nets generated names
+- Seen: netN in the netlists of the redrawn leaves.
+- Cause: a wire's lab attribute does not name a net.
+- Fix: lab_pin labels on VD1, N1, N2 and VDEC.
