@@ -1,0 +1,22 @@
+* pa_bias alone: VB and VR from 300 uA into IREF
+* The divider's load on VR is a 1 kohm resistor to ground. Prints vb_v and vr_v.
+xbias iref vb vr vdd 0 pa_bias
+vdd vdd 0 {vdd}
+iref vdd iref 300u
+rload vr 0 1k
+.save v(vb) v(vr)
+.control
+set num_threads=1
+tran 0.1n 200n
+meas tran vb_avg avg v(vb) from=160n to=200n
+meas tran vr_avg avg v(vr) from=160n to=200n
+if length(vb_avg) = 0 or length(vr_avg) = 0
+  echo "leaf_bias: ERROR a measure found nothing"
+  quit 1
+end
+let vb_v = vb_avg
+let vr_v = vr_avg
+print vb_v
+print vr_v
+.endc
+.end

@@ -1,0 +1,24 @@
+* pa_cg_hv alone: VG2 from the rsil divider, fed from a stiff VR
+* X held at 0.7 V, D on the rail, VR at 1.6 V, VSS and VSSC at ground; the rail also feeds the divider's
+* VDD end where the leaf still has one. Prints vg2_v and the stack current id2_ma.
+xcg x d vg2 vdd vr 0 0 pa_cg_hv
+vdd vdd 0 {vdd}
+vd d vdd 0
+vx x 0 0.7
+vr vr 0 1.6
+.save v(vg2) i(vd)
+.control
+set num_threads=1
+tran 0.1n 100n
+meas tran vg2_avg avg v(vg2) from=80n to=100n
+meas tran id_avg avg i(vd) from=80n to=100n
+if length(vg2_avg) = 0 or length(id_avg) = 0
+  echo "leaf_cg: ERROR a measure found nothing"
+  quit 1
+end
+let vg2_v = vg2_avg
+let id2_ma = -id_avg*1e3
+print vg2_v
+print id2_ma
+.endc
+.end
