@@ -207,9 +207,13 @@ proc draw_leaf {leaf} {
             cap {lappend upper {*}$nodes}
         }
     }
+    set drains {}
     set gates {}
     foreach device $devices {
-        if {$kind([dict get $device model]) eq "mos"} {lappend gates [lindex [dict get $device nodes] 1]}
+        if {$kind([dict get $device model]) eq "mos"} {
+            lappend drains [lindex [dict get $device nodes] 0]
+            lappend gates [lindex [dict get $device nodes] 1]
+        }
     }
 
     cellname create $leaf
@@ -344,7 +348,8 @@ proc draw_leaf {leaf} {
         foreach net [dict get $device nodes] {dict lappend side_of $net C}
     }
 
-    # Nets of each channel; the cap nets last in the north, VG2-like gate nets outermost
+    # Nets of each channel; in the north the drains nearest the row, the cap nets outermost, and
+    # outermost of all a gate net on a cap (VG2, so that CG lies against M2's gate strap)
     set north {}
     set south {}
     foreach stub $stubs {
@@ -359,9 +364,9 @@ proc draw_leaf {leaf} {
     }
     set ranked {}
     foreach net $north {
-        set rank 0
-        if {[string match *C* [dict get $side_of $net]]} {incr rank}
-        if {$rank && [lsearch $gates $net] >= 0} {incr rank}
+        set rank [expr {[lsearch $drains $net] >= 0 ? 0 : 1}]
+        if {[string match *C* [dict get $side_of $net]]} {set rank 2}
+        if {$rank == 2 && [lsearch $gates $net] >= 0} {set rank 3}
         lappend ranked [list $rank [llength $ranked] $net]
     }
     set north {}
@@ -385,8 +390,24 @@ proc draw_leaf {leaf} {
         set y [expr {$y - $w - $strap_gap}]
     }
 
-    # Caps: a row north of the north straps; top plate on TopMetal1, bottom plate on Metal5
+    # Caps: a block north of the north straps, no wider than the device row, each device's units
+    # stacked in columns of equal height; top plates on TopMetal1, bottom plates on Metal5.
+    # A column's strips run over its lower units, whose plates are on the same nets.
     set cap_stubs {}
+    set shapes [dict create]
+    set total 0.0
+    foreach device $caps {
+        set name [dict get $device name]
+        set params [dict merge {m 1} [dict get $device params]]
+        set w [grid [um [dict get $params w]]]
+        set l [grid [um [dict get $params l]]]
+        # Call the draw routine directly: the kit's check would clip w and l to 30 um
+        set shape [generator_cell ${leaf}_[string range $name 1 end] cap_cmim [dict create w $w l $l nx 1 ny 1]]
+        dict set shapes $name $shape
+        lassign [dict get $shape bbox] bx1 - bx2 -
+        set total [expr {$total + ($bx2 - $bx1 + $device_gap) * [dict get $params m]}]
+    }
+    set stack [expr {max(1, int(ceil($total / max($row_end, 1.0))))}]
     set x 0.0
     set cap_y [expr {$north_top + $channel_gap + 1.0}]
     foreach device $caps {
@@ -395,21 +416,24 @@ proc draw_leaf {leaf} {
         lassign [dict get $device nodes] plate_top plate_bottom
         set w [grid [um [dict get $params w]]]
         set l [grid [um [dict get $params l]]]
-        set cell ${leaf}_[string range $name 1 end]
-        # Call the draw routine directly: the kit's check would clip w and l to 30 um
-        set shape [generator_cell $cell cap_cmim [dict create w $w l $l nx 1 ny 1]]
+        set shape [dict get $shapes $name]
         set bbox [dict get $shape bbox]
+        set pitch_x [expr {[lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+        set pitch_y [expr {[lindex $bbox 3] - [lindex $bbox 1] + $device_gap}]
         set strip [expr {min(6.0, $w / 3.0)}]
-        for {set copy 1} {$copy <= [dict get $params m]} {incr copy} {
+        set copies [dict get $params m]
+        for {set copy 0} {$copy < $copies} {incr copy} {
             set instance $name
-            if {[dict get $params m] > 1} {append instance _$copy}
-            lassign [place $cell $instance $x $cap_y $bbox] dx dy
-            set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+            if {$copies > 1} {append instance _[expr {$copy + 1}]}
+            set cx [expr {$x + ($copy / $stack) * $pitch_x}]
+            set cy [expr {$cap_y + ($copy % $stack) * $pitch_y}]
+            lassign [place ${leaf}_[string range $name 1 end] $instance $cx $cy $bbox] dx dy
             set x1 [expr {$dx - $w / 2.0 + 0.6}]
             lappend cap_stubs [list $plate_top m6 $x1 [expr {$x1 + $strip}] [expr {$dy - $l / 2.0 + 0.6}]]
             set x2 [expr {$dx + $w / 2.0 - 0.3}]
             lappend cap_stubs [list $plate_bottom m5 [expr {$x2 - $strip}] $x2 [expr {$dy - $l / 2.0}]]
         }
+        set x [expr {$x + int(ceil(double($copies) / $stack)) * $pitch_x}]
     }
 
     # Nets on both sides: a Metal2 jumper west of the row
