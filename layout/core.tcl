@@ -119,8 +119,11 @@ proc generator_cell {name model params} {
         dict set shape stripe_width $width
         dict set shape pitch [expr {($sx2 - $sx1 - $width) / $fingers}]
         puts [format "core: %s: %d fingers at %.3f um pitch" $name $fingers [dict get $shape pitch]]
-        # Gate ring's west side, and the guard ring's south side (label B)
+        # Gate ring's west side (or, with no ring, the gate contacts over the first finger),
+        # and the guard ring's south side (label B)
         dict set shape ring [extent m1 [expr {$sx1 - 1.5}] -0.005 [expr {$sx1 - 0.12}] 0.005]
+        set gate_x [expr {$sx1 + $width / 2.0 + [dict get $shape pitch] / 2.0}]
+        dict set shape contact [extent pc [expr {$gate_x - 0.3}] $sy2 [expr {$gate_x + 0.3}] [expr {$sy2 + 2.0}]]
         findlabel B
         dict set shape guard_y [lindex [box values] 1]
         # Thick oxide over the whole device: the gaps beside the gate ring would leave slivers (TGO.f)
@@ -235,47 +238,40 @@ proc draw_leaf {leaf} {
             set fingers [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
             set finger_width [grid [expr {[um [dict get $params w]] / $fingers}]]
             set length [grid [um [dict get $params l]]]
-            set drawn [dict create w $finger_width l $length nf $fingers m 1 guard 1 gate_ring 1 \
+            # A diode-connected device is a replica: one dummy finger at each end, whose outer column
+            # joins the column it shares, so that it carries no current (LVS drops it as shorted)
+            set extra [expr {$drain eq $gate ? 1 : 0}]
+            set drawn_fingers [expr {$fingers + 2 * $extra}]
+            set drawn [dict create w $finger_width l $length nf $drawn_fingers m 1 guard 1 gate_ring 1 \
                 conn_gates 1 viagate 0 viasrc 100 viadrn 100 set_x_to_guard $guard_gap]
-            set shape [generator_cell ${leaf}_[string range $name 1 end] $model $drawn]
-            # A diode-connected device is a replica: give it dummies at its ends, all on the bulk
-            set parts [list [list $name [list $drain $gate $source $bulk] $fingers $shape ${leaf}_[string range $name 1 end]]]
-            if {$drain eq $gate} {
-                set dummy [dict replace $drawn nf 1]
-                set dshape [generator_cell ${leaf}_[string range $name 1 end]_dummy $model $dummy]
-                set dnodes [list $bulk $bulk $bulk $bulk]
-                set cell ${leaf}_[string range $name 1 end]_dummy
-                set parts [concat [list [list ${name}_DL $dnodes 1 $dshape $cell]] $parts \
-                    [list [list ${name}_DR $dnodes 1 $dshape $cell]]]
+            if {$extra} {
+                # Gates contacted on the north side only, each apart: the script joins them
+                dict set drawn gate_ring 0
+                dict set drawn conn_gates 0
+                dict set drawn botc 0
+                dict set drawn set_y_to_guard 1.5
             }
-            set instances {}
+            set cell ${leaf}_[string range $name 1 end]
+            set shape [generator_cell $cell $model $drawn]
+            set bbox [dict get $shape bbox]
+            lassign [dict get $shape stripes] sx1 sy1 sx2 sy2
+            set sw [dict get $shape stripe_width]
+            set pitch [dict get $shape pitch]
+            # Columns widen once clear of the device; a replica's stay narrow (its ends share a side)
+            set wide [expr {$extra ? $sw / 2.0 : max($sw, 2.0 * $pitch - 0.5) / 2.0}]
             for {set copy 1} {$copy <= $copies} {incr copy} {
-                foreach part $parts {
-                    lassign $part instance pnodes pfingers pshape pcell
-                    if {$copies > 1} {append instance _$copy}
-                    lappend instances [list $instance $pnodes $pfingers $pshape $pcell]
-                }
-            }
-            foreach part $instances {
-                lassign $part instance pnodes pfingers pshape pcell
-                lassign $pnodes drain gate source bulk
-                set bbox [dict get $pshape bbox]
-                lassign [place $pcell $instance $x [expr {[lindex $bbox 1]}] $bbox] dx dy
+                set instance $name
+                if {$copies > 1} {append instance _$copy}
+                lassign [place $cell $instance $x [lindex $bbox 1] $bbox] dx dy
                 set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
                 set top [expr {max($top, [lindex $bbox 3])}]
                 set bottom [expr {min($bottom, [lindex $bbox 1])}]
-                lassign [dict get $pshape stripes] sx1 sy1 sx2 sy2
-                set sw [dict get $pshape stripe_width]
-                set pitch [dict get $pshape pitch]
                 # Columns: even ones on the source (the outer ends), odd ones on the drain
-                for {set k 0} {$k <= $pfingers} {incr k} {
+                for {set k 0} {$k <= $drawn_fingers} {incr k} {
                     set cx [expr {$dx + $sx1 + $sw / 2.0 + $k * $pitch}]
-                    set dummy [expr {$gate eq $bulk && $drain eq $bulk}]
-                    # Columns widen once clear of the device; a dummy's all go south, so stay narrow
-                    set wide [expr {$dummy ? $sw / 2.0 : max($sw, 2.0 * $pitch - 0.5) / 2.0}]
-                    if {$k % 2 == 0 || $dummy} {
-                        set net [expr {$k % 2 == 0 ? $source : $drain}]
-                        lappend stubs [list $net S [expr {$cx - $sw / 2.0}] [expr {$cx + $sw / 2.0}] \
+                    set j [expr {min(max($k - $extra, 0), $fingers)}]
+                    if {$j % 2 == 0} {
+                        lappend stubs [list $source S [expr {$cx - $sw / 2.0}] [expr {$cx + $sw / 2.0}] \
                             [expr {$dy + $sy1 + 0.1}] [expr {$cx - $wide}] [expr {$cx + $wide}] \
                             [expr {$dy + [lindex $bbox 1] - 0.4}]]
                     } else {
@@ -284,9 +280,31 @@ proc draw_leaf {leaf} {
                             [expr {$dy + [lindex $bbox 3] + 0.4}]]
                     }
                 }
-                # Gate: a pad west of the gate ring, Metal2 north (south on a dummy)
+                if {$extra} {
+                    # Replica: a Metal1 bar over the active fingers' gate contacts, tied down to each
+                    # drain column (the diode); each dummy's contact tied to its outer column
+                    lassign [dict get $shape contact] cx1 cy1 cx2 cy2
+                    set half [expr {($cx2 - $cx1) / 2.0 + 0.05}]
+                    set first [expr {$dx + ($cx1 + $cx2) / 2.0}]
+                    set ya [expr {$dy + $cy1}]
+                    set yb [expr {$dy + $cy2}]
+                    # With odd fingers the last drain column is the east dummy's: the bar takes it in
+                    set last [expr {$fingers % 2 ? $fingers + 1 : $fingers}]
+                    paint_box m1 [expr {$first + $pitch - $half}] $ya \
+                        [expr {$first + $last * $pitch + $half}] [expr {$yb + 0.2}]
+                    for {set j 1} {$j < $fingers + 1} {incr j 2} {
+                        set cx [expr {$dx + $sx1 + $sw / 2.0 + ($j + 1) * $pitch}]
+                        paint_box via1 [expr {$cx - $sw / 2.0}] [expr {$ya + 0.07}] [expr {$cx + $sw / 2.0}] [expr {$yb + 0.13}]
+                    }
+                    foreach {k g} [list 0 $first $drawn_fingers [expr {$first + ($drawn_fingers - 1) * $pitch}]] {
+                        set cx [expr {$dx + $sx1 + $sw / 2.0 + $k * $pitch}]
+                        paint_box m1 [expr {$cx - 0.15}] [expr {$dy + $sy2 - 0.2}] [expr {$cx + 0.15}] $yb
+                        paint_box m1 [expr {min($cx - 0.15, $g - $half)}] $ya [expr {max($cx + 0.15, $g + $half)}] $yb
+                    }
+                } else {
+                # Gate: a pad west of the gate ring, Metal2 north
                 # The pad meets the ring only at its ends: a wide Metal1 beside the first column breaks M1.e.
-                lassign [dict get $pshape ring] rx1 - rx2 -
+                lassign [dict get $shape ring] rx1 - rx2 -
                 set gx1 [expr {$dx + $rx1 - 1.6}]
                 set gx2 [expr {$dx + $rx1 - 0.25}]
                 set ya [expr {$dy + $sy1}]
@@ -295,14 +313,11 @@ proc draw_leaf {leaf} {
                 paint_box m1 $gx2 $ya [expr {$dx + $rx1 + 0.01}] [expr {min($yb, $ya + 0.4)}]
                 paint_box m1 $gx2 [expr {max($ya, $yb - 0.4)}] [expr {$dx + $rx1 + 0.01}] $yb
                 paint_box via1 [expr {$gx1 + 0.1}] [expr {$ya + 0.1}] [expr {$gx2 - 0.1}] [expr {$yb - 0.1}]
-                if {$gate eq $bulk && $drain eq $bulk} {
-                    lappend stubs [list $gate S $gx1 $gx2 [expr {$dy + $sy2}] $gx1 $gx2 [expr {$dy + $sy2}]]
-                } else {
-                    lappend stubs [list $gate N $gx1 $gx2 [expr {$dy + $sy1}] $gx1 $gx2 [expr {$dy + $sy1}]]
+                lappend stubs [list $gate N $gx1 $gx2 [expr {$dy + $sy1}] $gx1 $gx2 [expr {$dy + $sy1}]]
                 }
                 # Bulk: the guard ring's south side, east of the columns, Metal2 south
                 set bx [expr {$dx + $sx2 + 1.6}]
-                set by [expr {$dy + [dict get $pshape guard_y]}]
+                set by [expr {$dy + [dict get $shape guard_y]}]
                 paint_box m1 [expr {$bx - 0.6}] [expr {$by - 0.7}] [expr {$bx + 0.6}] $by
                 paint_box via1 [expr {$bx - 0.5}] [expr {$by - 0.6}] [expr {$bx + 0.5}] [expr {$by - 0.15}]
                 lappend stubs [list $bulk S [expr {$bx - 0.5}] [expr {$bx + 0.5}] [expr {$by - 0.1}] \
@@ -479,7 +494,6 @@ proc draw_leaf {leaf} {
 
     # Draw the straps, and label each port on the west end of its first strap
     set index 1
-    set labelled {}
     foreach side {N S} nets [list $north $south] {
         foreach net $nets {
             set xs [lsort -real [dict get $spans $side,$net]]
