@@ -99,7 +99,7 @@ proc generator_cell {name model params} {
         # Find the source and drain columns
         set stripes [extent {m2 via1} -1000 -1000 1000 1000]
         lassign $stripes sx1 sy1 sx2 sy2
-        lassign [extent {m2 via1} [expr {$sx1 - 0.01}] -0.005 [expr {$sx1 + 0.3}] 0.005] c1 - c2 -
+        lassign [extent {m2 via1} [expr {$sx1 - 0.01}] [expr {$sy1 + 0.05}] [expr {$sx1 + 0.3}] [expr {$sy1 + 0.06}]] c1 - c2 -
         set pitch [expr {($sx2 - $sx1 - ($c2 - $c1)) / [dict get $params nf]}]
         dict set shape stripes $stripes
         dict set shape stripe_width [expr {$c2 - $c1}]
@@ -165,6 +165,12 @@ proc draw_mos {leaf device x_name} {
     set drawn [dict create w [grid [expr {[um [dict get $params w]] / $fingers}]] \
         l [grid [um [dict get $params l]]] nf $drawn_fingers m 1 guard 1 gate_ring 1 conn_gates 1 \
         viagate 0 viasrc 100 viadrn 100 set_x_to_guard $guard_gap]
+    # Keep drain and source Metal2 from running side by side: the generator's drain columns (the
+    # even ones, sources here) take vias on their south part, its source columns on their north part
+    if {!$extra} {
+        dict set drawn viadrn +40
+        dict set drawn viasrc -40
+    }
     if {$extra} {
         dict set drawn gate_ring 0
         dict set drawn conn_gates 0
