@@ -1,5 +1,5 @@
-* pa_bias alone: VB and VR from 300 uA into IREF
-* The divider's load on VR is a 1 kohm resistor to ground. Prints vb_v and vr_v.
+* pa_bias leaf bench
+* Feed 300 uA into IREF; load VR with 1 kohm, about the divider
 xbias iref vb vr vdd 0 pa_bias
 vdd vdd 0 {vdd}
 iref vdd iref 300u
@@ -14,6 +14,7 @@ if length(vb_avg) = 0 or length(vr_avg) = 0
   echo "leaf_bias: ERROR a measure found nothing"
   quit 1
 end
+* Print VB and VR
 let vb_v = vb_avg
 let vr_v = vr_avg
 print vb_v

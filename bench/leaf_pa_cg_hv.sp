@@ -1,6 +1,6 @@
-* pa_cg_hv alone: VG2 from the rsil divider, fed from a stiff VR
-* X held at 0.7 V, D on the rail, VR at 1.6 V, VSS and VSSC at ground; the rail also feeds the divider's
-* VDD end where the leaf still has one. Prints vg2_v and the stack current id2_ma.
+* pa_cg_hv leaf bench
+* Hold X at 0.7 V, D on the rail, VR at 1.6 V; VSS and VSSC at ground
+* The rail also feeds the divider's VDD end while the leaf still has that port.
 xcg x d vg2 vdd vr 0 0 pa_cg_hv
 vdd vdd 0 {vdd}
 vd d vdd 0
@@ -16,6 +16,7 @@ if length(vg2_avg) = 0 or length(id_avg) = 0
   echo "leaf_cg: ERROR a measure found nothing"
   quit 1
 end
+* Print VG2 and the stack current
 let vg2_v = vg2_avg
 let id2_ma = -id_avg*1e3
 print vg2_v
