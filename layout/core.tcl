@@ -87,6 +87,7 @@ proc extent {layers x1 y1 x2 y2} {
 
 # Draw a generator cell; measure its terminals
 proc generator_cell {name model params} {
+    set name [regsub -all {[^A-Za-z0-9_]} $name _]
     cellname create $name
     pushstack $name
     sg13g2::${model}_draw [dict merge [sg13g2::${model}_defaults] $params]
@@ -139,8 +140,9 @@ proc generator_cell {name model params} {
 # Place a cell by its lower left corner; return its origin
 proc place {cell instance x y bbox} {
     box values 0 0 0 0
-    getcell $cell
-    identify $instance
+    getcell [regsub -all {[^A-Za-z0-9_]} $cell _]
+    identify [regsub -all {[^A-Za-z0-9_]} $instance _]
+    set instance [regsub -all {[^A-Za-z0-9_]} $instance _]
     select cell $instance
     move to [grid $x] [grid $y]
     select clear
