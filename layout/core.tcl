@@ -75,6 +75,12 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Paint Via2 where a Metal2 stub crosses a strap
+# Held 0.06 um inside the strap's edges: both metals need 0.05 um ends over the vias (V2.c1).
+proc via2_box {x1 y1 x2 y2} {
+    paint_box via2 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
+}
+
 # Measure some layers' paint inside a box
 proc extent {layers x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -453,8 +459,8 @@ proc draw_leaf {leaf} {
         lassign [dict get $straps N,$net] ny1 ny2
         lassign [dict get $straps S,$net] sy1 sy2
         paint_box m2 $x1 $sy1 $jumper_x $ny2
-        paint_box via2 $x1 $sy1 $jumper_x $sy2
-        paint_box via2 $x1 $ny1 $jumper_x $ny2
+        via2_box $x1 $sy1 $jumper_x $sy2
+        via2_box $x1 $ny1 $jumper_x $ny2
         dict lappend spans N,$net $x1 $jumper_x
         dict lappend spans S,$net $x1 $jumper_x
         set jumper_x [expr {$jumper_x - 3.0}]
@@ -471,7 +477,7 @@ proc draw_leaf {leaf} {
             paint_box m2 $x1 $wy $x2 $y
             paint_box m2 $wx1 $ry1 $wx2 $wy
         }
-        paint_box via2 $wx1 $ry1 $wx2 $ry2
+        via2_box $wx1 $ry1 $wx2 $ry2
         dict lappend spans $side,$net $wx1 $wx2
     }
 
