@@ -296,22 +296,24 @@ proc draw_resistor {leaf device upper lower x_name} {
 }
 
 # Draw the caps in a block; return their strips {net layer x1 x2 y}
-# The block is no wider than the device row; a device's units stack in columns, and a column's
-# strips run south over its lower units, whose plates are on the same nets.
+# The block is as wide as the device row, or square where the row is narrower; a device's units
+# stack in columns, and a column's strips run south over its lower units, on the same nets.
 proc draw_caps {leaf caps row_width y0} {
     global device_gap
     set shapes [dict create]
     set total 0.0
+    set area 0.0
     foreach device $caps {
         set params [dict get $device params]
         # Call the draw routine itself: the kit's check would clip w and l to 30 um
         set shape [generator_cell ${leaf}_[string range [dict get $device name] 1 end] cap_cmim \
             [dict create w [grid [um [dict get $params w]]] l [grid [um [dict get $params l]]] nx 1 ny 1]]
         dict set shapes [dict get $device name] $shape
-        lassign [dict get $shape bbox] bx1 - bx2 -
+        lassign [dict get $shape bbox] bx1 by1 bx2 by2
         set total [expr {$total + ($bx2 - $bx1 + $device_gap) * [dict get $params m]}]
+        set area [expr {$area + ($bx2 - $bx1 + $device_gap) * ($by2 - $by1 + $device_gap) * [dict get $params m]}]
     }
-    set stack [expr {max(1, int(ceil($total / max($row_width, 1.0))))}]
+    set stack [expr {max(1, int(ceil($total / max($row_width, sqrt($area), 1.0))))}]
 
     set strips {}
     set x 0.0
