@@ -146,9 +146,9 @@ proc generator_cell {name model params} {
 # Place a cell by its lower left corner; return its origin
 proc place {cell instance x y bbox} {
     box values 0 0 0 0
-    getcell [regsub -all {[^A-Za-z0-9_]} $cell _]
-    identify [regsub -all {[^A-Za-z0-9_]} $instance _]
     set instance [regsub -all {[^A-Za-z0-9_]} $instance _]
+    getcell [regsub -all {[^A-Za-z0-9_]} $cell _]
+    identify $instance
     select cell $instance
     move to [grid $x] [grid $y]
     select clear
@@ -156,8 +156,8 @@ proc place {cell instance x y bbox} {
 }
 
 # ---- devices -------------------------------------------------------------------------------
-# Each device draws its own Metal2 stubs later: {net side x1 x2 y wide_x1 wide_x2 wide_y}, north (N)
-# or south (S) from y, widening from wide_y on, to the Metal3 strap of its net.
+# Each device returns its Metal2 stubs, drawn once the straps are laid out:
+# {net side x1 x2 y wide_x1 wide_x2 wide_y}, north (N) or south (S) from y, wider from wide_y on.
 
 # Draw a MOS, its copies side by side; return its stubs
 proc draw_mos {leaf device x_name} {
