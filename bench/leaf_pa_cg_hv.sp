@@ -1,7 +1,6 @@
 * pa_cg_hv leaf bench
 * Hold X at 0.7 V, D on the rail, VR at 1.6 V; VSS and VSSC at ground
-* The rail also feeds the divider's VDD end while the leaf still has that port.
-xcg x d vg2 vdd vr 0 0 pa_cg_hv
+xcg x d vg2 vr 0 0 pa_cg_hv
 vdd vdd 0 {vdd}
 vd d vdd 0
 vx x 0 0.7
