@@ -1,0 +1,23 @@
+* pa_bias leaf bench
+* Feed 300 uA into IREF; load VR with 1 kohm, about the divider
+xbias iref vb vr vdd 0 pa_bias
+vdd vdd 0 {vdd}
+iref vdd iref 300u
+rload vr 0 1k
+.save v(vb) v(vr)
+.control
+set num_threads=1
+tran 0.1n 200n
+meas tran vb_avg avg v(vb) from=160n to=200n
+meas tran vr_avg avg v(vr) from=160n to=200n
+if length(vb_avg) = 0 or length(vr_avg) = 0
+  echo "leaf_bias: ERROR a measure found nothing"
+  quit 1
+end
+* Print VB and VR
+let vb_v = vb_avg
+let vr_v = vr_avg
+print vb_v
+print vr_v
+.endc
+.end
