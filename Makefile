@@ -8,6 +8,7 @@ SIM    := signoff sim $(CONFIG)
 PYTHON ?= python3
 
 include Makefile.netlist
+include Makefile.core
 
 .PHONY: typ corners stress check test lock help
 
@@ -45,7 +46,7 @@ lock:
 # and every configuration's sign-off run ends SIGNOFF PASS or OPEN (what is open stands in signoff/pending).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist-check test
+check: netlist-check test layout
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "check: signoff run $$config"; signoff run $$config || rc=1; \
 	done; exit $$rc

@@ -99,7 +99,9 @@ let s21_db = db(S_2_1)
 let s11_db = db(S_1_1)
 print frequency s21_db s11_db > psweep_sp.txt
 save v(emf) v(rfin) v(rfout) i(vdd) v(xpa.g) v(xpa.vg2)
-tran $&tmax_tr $&tsim 0 $&tmax_tr
+* print step 10 x tmax: equal ones stopped the start with 'timestep too small' in the stress decks
+let tprint = 10*tmax_tr
+tran $&tprint $&tsim 0 $&tmax_tr
 set wr_singlescale
 set wr_vecnames
 wrdata psweep_tran.txt v(emf) v(rfin) v(rfout) i(vdd) v(xpa.g) v(xpa.vg2)

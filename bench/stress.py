@@ -80,8 +80,8 @@ class Runner:
 
     def deck(self, name, title, envelope, tstop, tmax, saves):
         """A transient deck driven by the stair envelope [(time, EMF amplitude), ...], 50 ohm in and out."""
-        # rshunt puts 1 Tohm from every node to ground: without it the deck entered from the step below
-        # stopped at 44 fs with 'timestep too small' on the rail's branch (ff, -40 C, 1.98 V).
+        # The print step is 10 x tmax: with both at T/200 the start stopped at 50 fs with 'timestep
+        # too small' on the rail's branch (tt and ss, -40 C, 1.98 V). tmax alone bounds the step.
         points = " ".join(f"{t:.12e} {a:.12e}" for t, a in envelope)
         text = f"""* {title}
 * written by bench/stress.py; models, temperature, vdd and lscale come from signoff's header
@@ -95,10 +95,10 @@ rload rfout 0 50
 xpa rfin rfout vdd 0 iref thawstack_pa lscale={{lscale}}
 vdd vdd 0 {{vdd}}
 iref vdd iref 300u
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 save {' '.join(saves)}
-tran {tmax:.6e} {tstop:.9e} 0 {tmax:.6e}
+tran {10 * tmax:.6e} {tstop:.9e} 0 {tmax:.6e}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {' '.join(saves)}

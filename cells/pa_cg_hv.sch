@@ -110,19 +110,14 @@ N 200 450 200 480 {lab=VG2}
 C {iopin.sym} -420 640 0 0 {name=p5 lab=VSS sim_pinnumber=5}
 N 200 540 200 640 {lab=VSS}
 N 200 640 -420 640 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 510 0 0 {name=CG model=cap_cmim w=70u l=70u m=10 spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 400 510 0 0 {name=RD w=20u l=30u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 200 450 400 450 {lab=VG2}
 N 400 450 400 480 {lab=VG2}
-C {sg13g2_pr/rsil.sym} 600 510 0 0 {name=RD w=2u l=2u model=rsil body=VSS spiceprefix=X b=0 m=1}
-N 400 450 600 450 {lab=VG2}
-N 600 450 600 480 {lab=VG2}
-C {sg13g2_pr/cap_cmim.sym} 600 620 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-N 600 540 600 590 {lab=VD1}
-C {lab_pin.sym} 600 560 0 0 {name=l21 lab=VD1}
-N 400 540 400 720 {lab=VSSC}
-N 600 650 600 720 {lab=VSSC}
-N 400 720 600 720 {lab=VSSC}
-N 600 720 800 720 {lab=VSSC}
+C {sg13g2_pr/cap_cmim.sym} 400 620 0 0 {name=CG model=cap_cmim w=70u l=70u m=10 spiceprefix=X}
+N 400 540 400 590 {lab=CGTOP}
+C {lab_pin.sym} 400 560 0 0 {name=l21 lab=CGTOP}
+N 400 650 400 720 {lab=VSSC}
+N 400 720 800 720 {lab=VSSC}
 C {iopin.sym} 800 720 0 0 {name=p6 lab=VSSC sim_pinnumber=6}
 T {M2A-M2J: ten instances of 30 fingers x 10 um = 300 um,
 L 0.45 um, 3 mm in all: each instance carries the model's
@@ -138,8 +133,10 @@ about 0.995 VR; high, so rsil's drift adds little
 current to the replica when hot} 120 800 0 0 0.25 0.25 {layer=4}
 T {CG: 10 x cmim 70 um x 70 um, 74 pF:
 15 x Cgs2 (4.7 pF at X grounded, tt);
-returns to VSSC only} 700 280 0 0 0.25 0.25 {layer=4}
-T {RD: rsil 2 um x 2 um, 11 ohm: R of the
-R-C damping branch on VG2} 700 420 0 0 0.25 0.25 {layer=4}
-T {CD: cmim 20 um x 20 um, 0.6 pF: its C;
-K moved by less than 0.03 from 0.6 to 15 pF} 700 560 0 0 0.25 0.25 {layer=4}
+returns to VSSC only} 700 560 0 0 0.25 0.25 {layer=4}
+T {RD: rsil 20 um x 30 um, about 11 ohm, in series
+with all of CG: damps CG with L_c and the strap.
+The extracted M2 is one device a finger, so the
+model's 35 ohm gate resistance no longer damps the
+loop: extracted K at ff, -40 C, lscale 2 was 0.77
+with 4 ohm and 0.06 with none} 700 400 0 0 0.25 0.25 {layer=4}
