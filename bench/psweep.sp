@@ -18,15 +18,13 @@
 .param tmax_tr={1/(100*f0)}
 
 * ---- step schedule: available source power in dBm --------------------------------------------
-* Coarse from -35 dBm (>= 20 dB below the input P1dB: the plan expected -12 to -6 dBm, the first
-* tuned cut gives about -2 dBm at tt), then 1 dB steps from -18 dBm to +6 dBm, the range where
-* compression can fall at any corner, so that 3 dB past P1dB is reached for an input P1dB up to
-* +3 dBm. The post script fails if P1dB falls outside what this schedule resolves.
-.param p01=-35 p02=-30 p03=-26 p04=-22
-.param p05=-18 p06=-17 p07=-16 p08=-15 p09=-14 p10=-13 p11=-12 p12=-11 p13=-10 p14=-9
-.param p15=-8 p16=-7 p17=-6 p18=-5 p19=-4 p20=-3 p21=-2 p22=-1 p23=0 p24=1 p25=2 p26=3
-.param p27=4 p28=5 p29=6
-.param nsteps=29
+* Step coarsely from -35 dBm, >= 20 dB below the input P1dB (-6 to -2 dBm over the corners),
+* then in 1 dB steps from -11 to +5 dBm: within 3 dB of compression for an input P1dB from -8 to
+* +2 dBm, and 3 dB past it. The post script fails if P1dB falls outside what this schedule resolves.
+.param p01=-35 p02=-28 p03=-22 p04=-17 p05=-14 p06=-11 p07=-10 p08=-9 p09=-8 p10=-7
+.param p11=-6 p12=-5 p13=-4 p14=-3 p15=-2 p16=-1 p17=0 p18=1 p19=2 p20=3
+.param p21=4 p22=5
+.param nsteps=22
 .param tstop={nsteps*tstep}
 * the run goes one period past the last step's end, so that rounding of the stop time never cuts
 * the last step's window
@@ -57,14 +55,7 @@ venv env 0 pwl(0 0
 + {18*tstep+tramp} {vs(p19)} {19*tstep} {vs(p19)}
 + {19*tstep+tramp} {vs(p20)} {20*tstep} {vs(p20)}
 + {20*tstep+tramp} {vs(p21)} {21*tstep} {vs(p21)}
-+ {21*tstep+tramp} {vs(p22)} {22*tstep} {vs(p22)}
-+ {22*tstep+tramp} {vs(p23)} {23*tstep} {vs(p23)}
-+ {23*tstep+tramp} {vs(p24)} {24*tstep} {vs(p24)}
-+ {24*tstep+tramp} {vs(p25)} {25*tstep} {vs(p25)}
-+ {25*tstep+tramp} {vs(p26)} {26*tstep} {vs(p26)}
-+ {26*tstep+tramp} {vs(p27)} {27*tstep} {vs(p27)}
-+ {27*tstep+tramp} {vs(p28)} {28*tstep} {vs(p28)}
-+ {28*tstep+tramp} {vs(p29)} {29*tstep} {vs(p29)})
++ {21*tstep+tramp} {vs(p22)} {22*tstep} {vs(p22)})
 bemf emf 0 v = v(env)*sin({2*3.14159265358979*f0}*time)
 
 * port 1: the 50 ohm source (its 50 ohm is inside the port in .sp and in transient alike);
@@ -84,14 +75,12 @@ iref vdd iref 300u
 .csparam tmax_tr={tmax_tr} tstop={tstop} tsim={tsim} vrail={vdd}
 .csparam p01={p01} p02={p02} p03={p03} p04={p04} p05={p05} p06={p06} p07={p07} p08={p08}
 .csparam p09={p09} p10={p10} p11={p11} p12={p12} p13={p13} p14={p14} p15={p15} p16={p16}
-.csparam p17={p17} p18={p18} p19={p19} p20={p20} p21={p21} p22={p22} p23={p23} p24={p24}
-.csparam p25={p25} p26={p26} p27={p27} p28={p28} p29={p29}
+.csparam p17={p17} p18={p18} p19={p19} p20={p20} p21={p21} p22={p22}
 
 .control
 print vrail f0 tau_bias tramp thold tstep nsteps tmax_tr tstop > psweep_schedule.txt
-print p01 p02 p03 p04 p05 p06 p07 p08 p09 p10 p11 p12 p13 >> psweep_schedule.txt
-print p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 >> psweep_schedule.txt
-print p27 p28 p29 >> psweep_schedule.txt
+print p01 p02 p03 p04 p05 p06 p07 p08 p09 p10 p11 >> psweep_schedule.txt
+print p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 >> psweep_schedule.txt
 * .sp first, with every vector (the S-parameters are no node vectors, and a .save line in the
 * netlist drops them); then save only the nodes that the transient needs
 sp lin 1 $&f0 $&f0
