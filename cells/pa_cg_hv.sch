@@ -110,7 +110,7 @@ N 200 450 200 480 {lab=VG2}
 C {iopin.sym} -420 640 0 0 {name=p5 lab=VSS sim_pinnumber=5}
 N 200 540 200 640 {lab=VSS}
 N 200 640 -420 640 {lab=VSS}
-C {sg13g2_pr/rsil.sym} 400 510 0 0 {name=RD w=20u l=30u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 510 0 0 {name=RD w=20u l=10u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 200 450 400 450 {lab=VG2}
 N 400 450 400 480 {lab=VG2}
 C {sg13g2_pr/cap_cmim.sym} 400 620 0 0 {name=CG model=cap_cmim w=70u l=70u m=10 spiceprefix=X}
@@ -134,9 +134,8 @@ current to the replica when hot} 120 800 0 0 0.25 0.25 {layer=4}
 T {CG: 10 x cmim 70 um x 70 um, 74 pF:
 15 x Cgs2 (4.7 pF at X grounded, tt);
 returns to VSSC only} 700 560 0 0 0.25 0.25 {layer=4}
-T {RD: rsil 20 um x 30 um, about 11 ohm, in series
-with all of CG: damps CG with L_c and the strap.
-The extracted M2 is one device a finger, so the
-model's 35 ohm gate resistance no longer damps the
-loop: extracted K at ff, -40 C, lscale 2 was 0.77
-with 4 ohm and 0.06 with none} 700 400 0 0 0.25 0.25 {layer=4}
+T {RD: rsil 20 um x 10 um, 4 ohm, in series with all
+of CG: damps CG with L_c and the strap, since the
+extracted M2 (one device a finger) no longer has the
+model's 35 ohm per instance; each ohm costs about
+0.35 dB of OP1dB at ss, 85 C (doc/failures.md F22)} 700 400 0 0 0.25 0.25 {layer=4}
