@@ -17,7 +17,9 @@ help:
 	@echo "make typ       S-parameters and the power sweep of the whole amplifier at tt, 27 C"
 	@echo "make corners   every bench at every corner and temperature, with the 30-sample mismatch run"
 	@echo "make stress    device peak voltages at 1.98 V, 3 dB past P1dB, every corner and temperature"
-	@echo "make check     the test command: netlist rebuild, known-answer tests and signoff run"
+	@echo "make layout    draw the core leaves into build/layout/ with layout/core.tcl"
+	@echo "make core      the layout, its extraction, and the benches on the extracted core at tt"
+	@echo "make check     the test command: netlist rebuild, known-answer tests, layout and signoff run"
 
 # The main job: small-signal and single-tone power sweep at the typical corner (schematic).
 typ:
@@ -29,6 +31,7 @@ typ:
 corners:
 	$(SIM) sparam
 	$(SIM) quiescent
+	$(SIM) vg2_rail
 	$(SIM) psweep
 	$(SIM) stress
 

@@ -37,7 +37,7 @@ mkdir -p "${HOME:?netlist.sh: HOME is not set}/.xschem"
 XSCHEM_USER_LIBRARY_PATH=$ROOT
 export XSCHEM_USER_LIBRARY_PATH
 
-# Port order of each leaf (architecture.md, Blocks and ports).
+# Port order of each leaf (thawstack-pa architecture, Blocks and ports).
 ports() {
     case $1 in
         pa_cs_lv)     echo "G VB X VSS" ;;

@@ -4,8 +4,9 @@ These are corner points outside the locked set. Each was run once by hand, not i
 shortest bench. The corners are those of `bench/crossings.toml`: ss_bcs is slow transistors with
 best-case passives (1.62 V), and ff_wcs is fast transistors with worst-case passives (1.98 V).
 
-All figures are **extracted**: the three drawn leaves come from `make layout` at commit ecfdfbb (RD
-11 ohm), and the matches are schematic. The runs were made on 2026-12-23 with
+The first table and the bias tables are **extracted**: the three drawn leaves come from `make layout`
+at commit ecfdfbb (RD 11 ohm), and the matches are schematic. The bias figures do not depend on RD,
+which carries no DC current. The runs were made on 2026-12-23 with
 `signoff sim bench/crossings.toml BENCH --corner C --at ...`.
 
 ## Small signal (sparam: stage, matches, VG2 loop)
@@ -20,6 +21,24 @@ All figures are **extracted**: the three drawn leaves come from `make layout` at
 | ff_wcs | 85 | 13.50 | 2.00 / 1.93 | 0.887 | -15.6 |
 
 Every locked small-signal row holds at these points. The smallest margin is S21 at ss_bcs, 85 C: 0.72 dB.
+
+## Small signal on the design kept (RD 4 ohm), schematic
+
+These runs used `signoff sim bench/crossings.toml sparam --corner C -j 3` at commit cd8550b. All
+figures are **schematic**.
+
+| corner | temp | S21 dB | K (lscale 1 / 2) | abs(Delta) max | S11 band dB |
+|---|---|---|---|---|---|
+| ss_bcs | -40 | 16.38 | 1.70 / 1.59 | 0.732 | -16.0 |
+| ss_bcs | 27 | 15.32 | 2.03 / 1.93 | 0.721 | -21.3 |
+| ss_bcs | 85 | 14.17 | 2.42 / 2.33 | 0.712 | -26.0 |
+| ff_wcs | -40 | 17.35 | 1.39 / 1.27 | 0.715 | -16.4 |
+| ff_wcs | 27 | 16.32 | 1.67 / 1.57 | 0.701 | -22.6 |
+| ff_wcs | 85 | 15.20 | 2.01 / 1.91 | 0.688 | -23.7 |
+
+The extracted small-signal crossings above were run with RD at 11 ohm. They were not repeated with
+4 ohm. At 4 ohm, the extracted K at lscale 2 misses at ff, -40 C even at the locked corners
+(doc/attempts/op1db-3.md).
 
 ## Bias (quiescent, vg2_rail)
 

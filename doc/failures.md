@@ -161,3 +161,30 @@ design team's own ngspice decks on the same kit models and netlists, before the 
 - Seen: netN in the netlists of the redrawn leaves.
 - Cause: a wire's lab attribute does not name a net.
 - Fix: lab_pin labels on VD1, N1, N2 and VDEC.
+
+## F22. The extracted amplifier oscillates out of band: K 0.06 at 5.4 GHz
+- Seen: sparam bench on the extracted core (bench/extracted.toml), tt, 27 C: K min 0.64 at 8.3 GHz, and
+  0.06 at 5.4 GHz with lscale = 2, against 2.2 on the schematic; the drawn core is otherwise the
+  schematic's.
+- Cause: Magic extracts M2 one device a finger, 300 in all, so the hv model's fixed 35 ohm gate
+  resistance, 3.5 ohm for ten instances on the schematic, falls to about 0.1 ohm. The schematic's
+  stability had rested on it: CG (74 pF) and L_c resonate near 2.6 GHz, and above that the common
+  gate's source admittance turns negative. The poly of ten 300 um instances has well under 1 ohm, so
+  the extraction is the nearer of the two.
+- Fix, in part: RD, an rsil of 4 ohm, in series with all of CG (the R-C damping branch now carries the
+  whole bank; the small RD-CD branch beside CG did nothing, and an R-C branch to the core ground
+  beside CG reached K 0.79 at most). Scratch .sp runs on the extracted netlist, lscale = 2: tt, K 0.71 /
+  1.20 / 1.36 with 0.5 / 4 / 6 ohm; ff, -40 C, 0.77 / 0.92 / 1.04 / 1.16 with 4 / 6 / 8 / 11 ohm. RD
+  costs OP1dB on the schematic (psweep bench, ss, 85 C): 10.85 / 9.49 / 9.16 / 7.87 dBm with 0 / 4 / 5
+  / 11 ohm, since VG2 is then less of an AC ground. The 4 ohm kept is a compromise that meets neither
+  row fully: see doc/attempts/op1db.md.
+
+## F23. The extracted core simulates ten times slower than the schematic
+- Seen: psweep and stress on the extracted core, ss, 85 C and ff, -40 C: neither finished within
+  signoff's 30-minute run limit. A 10 ns transient of the psweep deck took 22 s extracted, and 11 s
+  with either pa_bias or pa_cg_hv on its schematic (scratch runs, ss, 85 C).
+- Cause: the extraction splits every finger into a device: 300 for M2, 225 and 25 for the bias's pmos
+  mirror, 70 for M1, 30 for MHR, against about 25 multi-finger instances on the schematic.
+- Fix: not yet. The leaves are drawn, checked (DRC, LVS) and extracted in CI, and the small-signal and
+  bias benches run on the extracted core (make core); the power benches run on the schematic in CI.
+  Fewer, wider fingers in the bias mirror (a shorter L) and in M2 are the next step.
