@@ -1,5 +1,5 @@
 * pa_bias leaf bench
-* Feed 300 uA into IREF; load VR with 1 kohm, about the divider
+* Feed 300 uA into IREF; load VR with 1 kohm, twice the divider's 2 kohm load
 xbias iref vb vr vdd 0 pa_bias
 vdd vdd 0 {vdd}
 iref vdd iref 300u
