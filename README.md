@@ -94,8 +94,8 @@ The amplifier's rows are not signed on the extracted core, and three things stan
 - **Run time:** the extraction splits every finger into a device, about 670 in all. A power sweep then
   outlasts signoff's 30-minute run limit (doc/failures.md, F23), so CI signs the rows on the schematic.
 - **Stability:** without RD, the extracted amplifier is unstable (F22).
-- **Power:** the 4 ohm RD that is kept costs the OP1dB and PAE rows their margin. Three attempts are
-  recorded in `doc/attempts/`.
+- **Power:** the 4 ohm RD that is kept costs the OP1dB and PAE rows their margin. Four attempts are
+  recorded in `doc/attempts/`: a deeper bias trades the same margin against S21.
 
 Everything not met or not built stands in `signoff/pending`, each row with its figure and reason. The
 design failures are in `doc/failures.md`, and the review findings with what covers them in

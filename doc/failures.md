@@ -177,7 +177,7 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   1.20 / 1.36 with 0.5 / 4 / 6 ohm; ff, -40 C, 0.77 / 0.92 / 1.04 / 1.16 with 4 / 6 / 8 / 11 ohm. RD
   costs OP1dB on the schematic (psweep bench, ss, 85 C): 10.85 / 9.49 / 9.16 / 7.87 dBm with 0 / 4 / 5
   / 11 ohm, since VG2 is then less of an AC ground. The 4 ohm kept is a compromise that meets neither
-  row fully: see doc/attempts/op1db.md.
+  row fully: see doc/attempts/ (op1db-1 to op1db-4).
 
 ## F23. The extracted core simulates ten times slower than the schematic
 - Seen: psweep and stress on the extracted core, ss, 85 C and ff, -40 C: neither finished within

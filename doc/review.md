@@ -31,7 +31,7 @@ and `make core` on the same commit; its figures are **extracted** (capacitance o
 | C3 one P1dB for all benches | bench/rfmeas.py's P1dB search; rows psweep_reference_backoff and stress_reference_backoff | met: gain_ss_error <= 0.006 dB, psweep back-off >= 30.1 dB, stress back-off >= 31.3 dB (run S) |
 | R12 VG2 follows the rail | VR fed by a current source; bench `vg2_rail`, stretch row vg2_rail_shift (<= 50 mV) | VG2 follows Vth2: rail shift 21.2-52.1 mV (run S), missed (stretch) at ss 85 C only, by 2.1 mV (doc/failures.md F12); 28.4 mV at tt (run E) |
 | R13 the gate swings past the thin oxide's rating | M1 700 um behind a 201 ohm RG and a 20 ohm series rsil; `stress` row lv_vgs_peak (<= 1.2 V) | met: lv abs(Vgs) <= 1.04 V (run S) |
-| R14 M2's current caps OP1dB at ss | M2 10 x 300 um; Iq about 14 mA; output match load-pulled at ss, 1.62 V, 85 C; `psweep` at ss | missed: OP1dB 9.49 dBm at ss, 85 C (9.49-12.15 dBm, run S); PAE 17.72 % at ff, 85 C; the RD that the extracted core needs costs about 0.35 dB an ohm; three attempts in doc/attempts/ |
+| R14 M2's current caps OP1dB at ss | M2 10 x 300 um; Iq about 14 mA; output match load-pulled at ss, 1.62 V, 85 C; `psweep` at ss | missed: OP1dB 9.49 dBm at ss, 85 C (9.49-12.15 dBm, run S); PAE 17.72 % at ff, 85 C; the RD that the extracted core needs costs about 0.35 dB an ohm; four attempts in doc/attempts/ |
 | R15 VG2's capacitor returns through its own bond | CG returns through L_c (0.05 nH x lscale) to the core ground VSSI; stress takes VG2's ripple against VSSI | met in spice/thawstack_pa.spice and bench/stress.py; ripple see R3 |
 | R16 CI depends on a folder beside the clone | .ci/run names no folder beside the clone; `signoff run` compares the lock | met: .ci/run in a fresh clone in an empty folder with an empty HOME (the closing note gives the run) |
 | R17 K has little margin at ff, -40 C | `sparam` at lscale 1 and 2 at every corner point | the least K is at ff, -40 C in both runs: see R4 |
