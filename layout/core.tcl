@@ -155,13 +155,24 @@ proc place {cell instance x y bbox} {
     return [list [grid [expr {$x - [lindex $bbox 0]}]] [grid [expr {$y - [lindex $bbox 1]}]]]
 }
 
+# Place copy COPY of a device at x and move x past it; return its origin
+proc place_copy {cell device copy x_name bbox} {
+    global device_gap
+    upvar $x_name x
+    set instance [dict get $device name]
+    if {[dict get $device params m] > 1} {append instance _$copy}
+    set origin [place $cell $instance $x [lindex $bbox 1] $bbox]
+    set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+    return $origin
+}
+
 # ---- devices -------------------------------------------------------------------------------
 # Each device returns its Metal2 stubs, drawn once the straps are laid out:
 # {net side x1 x2 y wide_x1 wide_x2 wide_y}, north (N) or south (S) from y, wider from wide_y on.
 
 # Draw a MOS, its copies side by side; return its stubs
 proc draw_mos {leaf device x_name} {
-    global guard_gap device_gap
+    global guard_gap
     upvar $x_name x
     lassign [dict get $device nodes] drain gate source bulk
     set params [dict get $device params]
@@ -195,10 +206,7 @@ proc draw_mos {leaf device x_name} {
 
     set stubs {}
     for {set copy 1} {$copy <= [dict get $params m]} {incr copy} {
-        set instance [dict get $device name]
-        if {[dict get $params m] > 1} {append instance _$copy}
-        lassign [place $cell $instance $x [lindex $bbox 1] $bbox] dx dy
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+        lassign [place_copy $cell $device $copy x $bbox] dx dy
         set column0 [expr {$dx + $sx1 + $sw / 2.0}]
 
         # Send even columns (both ends) south to the source, odd ones north to the drain
@@ -265,7 +273,6 @@ proc draw_mos {leaf device x_name} {
 
 # Draw a resistor bar, upright; return its stubs
 proc draw_resistor {leaf device upper lower x_name} {
-    global device_gap
     upvar $x_name x
     set params [dict get $device params]
 
@@ -282,10 +289,7 @@ proc draw_resistor {leaf device upper lower x_name} {
     lassign [dict get $shape m2] mx1 - mx2 -
     set stubs {}
     for {set copy 1} {$copy <= [dict get $params m]} {incr copy} {
-        set instance [dict get $device name]
-        if {[dict get $params m] > 1} {append instance _$copy}
-        lassign [place $cell $instance $x [lindex $bbox 1] $bbox] dx dy
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+        lassign [place_copy $cell $device $copy x $bbox] dx dy
         set x1 [expr {$dx + $mx1}]
         set x2 [expr {$dx + $mx2}]
         set y1 [expr {$dy + [dict get $shape R1]}]
