@@ -1,6 +1,7 @@
 # thawstack-pa: a 2.4 GHz class-AB driver power amplifier on IHP SG13G2.
 # Every simulation goes through signoff (the project's sign-off tool, on PATH), which supplies the
-# kit's models, the corner, the temperature and the leaf cells to the plain ngspice decks in bench/.
+# kit's models, the corner, the temperature and the leaf cells to the plain ngspice decks in bench/;
+# the three core leaves come from their extracted layout (make extract).
 # Runs leave their decks, logs and spec/table.md under build/signoff/.
 
 CONFIG := signoff/thawstack.toml
@@ -18,27 +19,28 @@ help:
 	@echo "make corners   every bench at every corner and temperature, with the 30-sample mismatch run"
 	@echo "make stress    device peak voltages at 1.98 V, 3 dB past P1dB, every corner and temperature"
 	@echo "make layout    draw the core leaves into build/layout/ with layout/core.tcl"
+	@echo "make extract   extract them with Magic and reduce the netlists (layout/reduce_netlist.py)"
 	@echo "make core      the layout, its extraction, and the benches on the extracted core at tt"
 	@echo "make check     the test command: netlist rebuild, known-answer tests, layout and signoff run"
 
-# The main job: small-signal and single-tone power sweep at the typical corner (schematic).
-typ:
+# The main job: small-signal and single-tone power sweep at the typical corner (extracted core).
+typ: extract
 	$(SIM) sparam --corner tt --at temp=27
 	$(SIM) psweep --corner tt --at temp=27
 
 # Every bench at every corner point that its rows name (tt/ss/ff x -40/27/85 C; stress at 1.98 V),
 # and the quiescent bench with its 30 mismatch samples of the replica bias.
-corners:
+corners: extract
 	$(SIM) sparam
 	$(SIM) quiescent
 	$(SIM) vg2_rail
 	$(SIM) psweep
 	$(SIM) stress
 
-stress:
+stress: extract
 	$(SIM) stress
 
-# Known-answer tests of the measurement code and of the netlists' rebuild.
+# Known-answer tests of the measurement code and of the extraction's reduction.
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -49,7 +51,7 @@ lock:
 # and every configuration's sign-off run ends SIGNOFF PASS or OPEN (what is open stands in signoff/pending).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist-check test layout
+check: netlist-check test extract
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "check: signoff run $$config"; signoff run $$config || rc=1; \
 	done; exit $$rc

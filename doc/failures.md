@@ -176,8 +176,9 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   beside CG reached K 0.79 at most). Scratch .sp runs on the extracted netlist, lscale = 2: tt, K 0.71 /
   1.20 / 1.36 with 0.5 / 4 / 6 ohm; ff, -40 C, 0.77 / 0.92 / 1.04 / 1.16 with 4 / 6 / 8 / 11 ohm. RD
   costs OP1dB on the schematic (psweep bench, ss, 85 C): 10.85 / 9.49 / 9.16 / 7.87 dBm with 0 / 4 / 5
-  / 11 ohm, since VG2 is then less of an AC ground. The 4 ohm kept is a compromise that meets neither
-  row fully: see doc/attempts/ (op1db-1 to op1db-4).
+  / 11 ohm, since VG2 is then less of an AC ground. On the schematic the 4 ohm kept met neither
+  row fully (doc/attempts/, op1db-1 to op1db-4); on the extracted core, which signoff signs since
+  F23's fix, both rows hold with it (README, Results).
 
 ## F23. The extracted core simulates ten times slower than the schematic
 - Seen: psweep and stress on the extracted core, ss, 85 C and ff, -40 C: neither finished within
@@ -185,6 +186,32 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   with either pa_bias or pa_cg_hv on its schematic (scratch runs, ss, 85 C).
 - Cause: the extraction splits every finger into a device: 300 for M2, 225 and 25 for the bias's pmos
   mirror, 70 for M1, 30 for MHR, against about 25 multi-finger instances on the schematic.
-- Fix: not yet. The leaves are drawn, checked (DRC, LVS) and extracted in CI, and the small-signal and
-  bias benches run on the extracted core (make core); the power benches run on the schematic in CI.
-  Fewer, wider fingers in the bias mirror (a shorter L) and in M2 are the next step.
+- Fix: `make extract` extracts the leaves with Magic (layout/extract.tcl, capacitance only), and
+  layout/reduce_netlist.py joins each device's parallel fingers into one device with m = count and
+  the mean diffusion areas. Without resistance the fingers share all four nets, so the join is exact.
+  signoff/thawstack.toml signs off on these netlists (the cells' `extracted` key); psweep at tt took
+  1 min 48 s, and the whole `signoff run` about 6 minutes on 8 cores.
+
+## F24. The merged extraction read S21 3 dB low
+- Seen: sparam bench, tt, 27 C, on the first merged netlists: S21 12.07 dB, against 15.23 dB on
+  signoff's own extraction of the same layout.
+- Cause: Magic writes no pre_layout, so the kit's MOS cards kept their pre-layout estimate of overlap
+  and fringe capacitance on top of the extracted wiring; signoff sets pre_layout=0 on its own extraction.
+- Fix: layout/reduce_netlist.py sets pre_layout=0 on every MOS it writes: S21 15.245 dB and K 1.308,
+  against 15.233 dB and 1.314 on signoff's extraction (sparam bench, tt, 27 C).
+
+## F25. The operating point needed ngspice's transient fallback on the extracted core
+- Seen: every bench of a `signoff run` on the merged netlists: "singular matrix: check node
+  xpa.xcore.xcs.xrg_a_n500_n360#", then gmin and source stepping failed and the transient op converged.
+- Cause: Magic names each resistor body as a net that only capacitors touch; it has no DC path.
+- Fix: layout/reduce_netlist.py removes each such net by the star-mesh transform (exact for
+  capacitors alone): seven nets in the three leaves, and no fallback in the sparam bench since.
+
+## F26. Rollett K 0.77 with L_gnd doubled on the extracted core
+- Seen: sparam bench on the extracted core (merged netlists), ff, -40 C, lscale = 2: K 0.770 at
+  3.1 GHz (|S22| 0.87); 0.998 at ss, -40 C. The schematic had 1.35 there.
+- Cause: the extracted core has more gain near 3 GHz than the schematic (F24: no pre-layout overlap
+  capacitance), and the common-lead loop through L_gnd closes at that gain.
+- Fix: RS, the series rsil at the gate, from 20 to 30 ohm (4 x 16 um). Scratch runs at ff, -40 C,
+  lscale = 2: K 1.034 / 1.087 / 1.139 / 1.190 / 1.395 with l = 15 / 16 / 17 / 18 / 22 um, against
+  S21 at ss, 85 C of 12.59 dB at 16 um and 12.19 dB at 18 um. 16 um holds both rows with margin.
