@@ -1,46 +1,49 @@
 # Crossings
 
-These are corner points outside the locked set. Each was run once by hand, not in CI, with each block's
-shortest bench. The corners are those of `bench/crossings.toml`: ss_bcs is slow transistors with
-best-case passives (1.62 V), and ff_wcs is fast transistors with worst-case passives (1.98 V).
+These are corner points outside the locked set. Each was run once by hand, not in CI, with the
+benches that each section names. The corners are those of `bench/crossings.toml`: ss_bcs is slow
+transistors with best-case passives (1.62 V), and ff_wcs is fast transistors with worst-case passives
+(1.98 V).
 
-The first table and the bias tables are **extracted**: the three drawn leaves come from `make layout`
-at commit ecfdfbb (RD 11 ohm), and the matches are schematic. The bias figures do not depend on RD,
-which carries no DC current. The runs were made on 2026-12-23 with
-`signoff sim bench/crossings.toml BENCH --corner C --at ...`.
+The runs were made on 2026-12-23 with `signoff sim bench/crossings.toml BENCH --corner C --at ...`.
+Unless a section says otherwise, they are of the design of commit 313bed2 (RS 30 ohm, RD 4 ohm), and
+their figures are **extracted**: the three drawn leaves come from `make extract`, and the matches are
+schematic.
 
-## Small signal (sparam: stage, matches, VG2 loop)
-
-| corner | temp | S21 dB | K (lscale 1 / 2) | abs(Delta) max | S11 band dB |
-|---|---|---|---|---|---|
-| ss_bcs | -40 | 15.22 | 1.33 / 1.29 | 0.922 | -13.5 |
-| ss_bcs | 27 | 13.98 | 1.66 / 1.64 | 0.911 | -15.2 |
-| ss_bcs | 85 | 12.72 | 2.04 / 2.01 | 0.902 | -16.3 |
-| ff_wcs | -40 | 16.01 | 1.28 / 1.24 | 0.910 | -13.5 |
-| ff_wcs | 27 | 14.75 | 1.62 / 1.58 | 0.897 | -15.1 |
-| ff_wcs | 85 | 13.50 | 2.00 / 1.93 | 0.887 | -15.6 |
-
-Every locked small-signal row holds at these points. The smallest margin is S21 at ss_bcs, 85 C: 0.72 dB.
-
-## Small signal on the design kept (RD 4 ohm), schematic
-
-These runs used `signoff sim bench/crossings.toml sparam --corner C -j 3` at commit cd8550b. All
-figures are **schematic**.
+## Small signal (sparam)
 
 | corner | temp | S21 dB | K (lscale 1 / 2) | abs(Delta) max | S11 band dB |
 |---|---|---|---|---|---|
-| ss_bcs | -40 | 16.38 | 1.70 / 1.59 | 0.732 | -16.0 |
-| ss_bcs | 27 | 15.32 | 2.03 / 1.93 | 0.721 | -21.3 |
-| ss_bcs | 85 | 14.17 | 2.42 / 2.33 | 0.712 | -26.0 |
-| ff_wcs | -40 | 17.35 | 1.39 / 1.27 | 0.715 | -16.4 |
-| ff_wcs | 27 | 16.32 | 1.67 / 1.57 | 0.701 | -22.6 |
-| ff_wcs | 85 | 15.20 | 2.01 / 1.91 | 0.688 | -23.7 |
+| ss_bcs | -40 | 15.02 | 1.50 / 1.22 | 0.920 | -17.4 |
+| ss_bcs | 27 | 13.79 | 1.81 / 1.60 | 0.908 | -17.3 |
+| ss_bcs | 85 | 12.53 | 2.16 / 1.98 | 0.898 | -15.8 |
+| ff_wcs | -40 | 15.88 | 1.51 / 1.28 | 0.908 | -17.8 |
+| ff_wcs | 27 | 14.62 | 1.82 / 1.63 | 0.894 | -16.0 |
+| ff_wcs | 85 | 13.35 | 2.18 / 1.99 | 0.883 | -13.8 |
 
-The extracted small-signal crossings above were run with RD at 11 ohm. They were not repeated with
-4 ohm. At 4 ohm, the extracted K at lscale 2 misses at ff, -40 C even at the locked corners
-(doc/attempts/op1db-3.md).
+Every small-signal row holds at these points. The smallest margin is S21 at ss_bcs, 85 C: 0.53 dB.
+
+## Power and stress (psweep, stress)
+
+| point | OP1dB dBm | PAE % | gain_ss dB | lv abs(Vds / Vgd / Vgs) V | hv abs(Vds / Vgd) V |
+|---|---|---|---|---|---|
+| ss_bcs, 85 C, 1.62 V | **9.87** | 20.4 | 12.51 | - | - |
+| ff, 85 C, 1.62 V | 10.84 | 23.1 | 13.02 | - | - |
+| ff_wcs, 85 C, 1.98 V | 13.42 | 27.5 | 13.33 | - | - |
+| ff_wcs, -40 C, 1.98 V, 3 dB past P1dB | - | - | - | 0.77 / 0.85 / 0.97 | 2.75 / 2.11 |
+
+OP1dB misses its 10 dBm by 0.13 dB at ss_bcs, 85 C. With best-case passives VG2 and X sit lower:
+VG2 1.33 V and X 0.40 V, against 1.45 V and 0.50 V at ss, 85 C with worst-case passives (quiescent
+bench, both points). VR is the feed current through MHR and the rppd RLEVEL, whose sheet resistance is
+18 % lower with best-case passives; no run separated that cause from the others. Raising VR to mend it would take the pmos feed
+out of saturation at ss, -40 C, 1.62 V, where it has 0.19 V (doc/failures.md, F11 and F15). The case is
+listed here and not made a row of the project. At ff_wcs, -40 C, VG2's ripple is 157 mV, a miss of its
+stretch budget as at the locked corners.
 
 ## Bias (quiescent, vg2_rail)
+
+These bias figures are of commit ecfdfbb, whose pa_bias is the one kept (extracted by signoff's own
+extraction, one device a finger). They do not depend on RS or RD, which carry no DC current.
 
 | point | pq mW | Iq mA | VG2 V | X idle V | VG2 rail shift mV |
 |---|---|---|---|---|---|
@@ -58,10 +61,10 @@ budget. X idles below its 0.6-0.85 V stretch window here too, lowest at ss_bcs, 
 the same miss as at the locked corners (doc/failures.md, F15). No block stopped working, so no crossing
 became a row of the project.
 
-## Not run here
+## Earlier designs
 
-No power sweep or stress run was made at a crossing on the final design. An earlier stage ran at four
-crossings, with an ideal VR in place of pa_bias and on the schematic: OP1dB 11.4 dBm at ss_bcs, 85 C,
-1.62 V, and 11.6 dBm at ff with bcs passives, 85 C, 1.62 V. At ff_wcs, -40 C, 1.98 V, 3 dB past P1dB,
-the gate peaked at 1.03 V, abs(X - G) at 0.96 V, and hv abs(Vds) at 3.16 V. Those figures are not of
-this design, so no claim rests on them.
+Two small-signal runs of earlier designs were superseded by the tables above:
+- commit ecfdfbb (RD 11 ohm, RS 20 ohm), extracted: S21 at ss_bcs, 85 C 12.72 dB, K at least 1.24
+  with lscale 2 (ff_wcs, -40 C);
+- commit cd8550b (RD 4 ohm, RS 20 ohm), schematic: S21 at least 14.17 dB (ss_bcs, 85 C), K at least
+  1.27 with lscale 2 (ff_wcs, -40 C).

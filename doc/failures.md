@@ -163,7 +163,7 @@ design team's own ngspice decks on the same kit models and netlists, before the 
 - Fix: lab_pin labels on VD1, N1, N2 and VDEC.
 
 ## F22. The extracted amplifier oscillates out of band: K 0.06 at 5.4 GHz
-- Seen: sparam bench on the extracted core (bench/extracted.toml), tt, 27 C: K min 0.64 at 8.3 GHz, and
+- Seen: sparam bench on the extracted core (bench/extracted.toml, since removed), tt, 27 C: K min 0.64 at 8.3 GHz, and
   0.06 at 5.4 GHz with lscale = 2, against 2.2 on the schematic; the drawn core is otherwise the
   schematic's.
 - Cause: Magic extracts M2 one device a finger, 300 in all, so the hv model's fixed 35 ohm gate

@@ -9,35 +9,36 @@ The states are:
 - **missed**, with the figure and the run;
 - **pending**, with what the finding waits for.
 
-"Run S" is `signoff run signoff/thawstack.toml` of commit cd8550b on 2026-12-23. Its figures are
-**schematic** (nine corner points, 30 mismatch samples). "Run E" is `signoff sim bench/extracted.toml`
-and `make core` on the same commit; its figures are **extracted** (capacitance only).
+"Run X" is `signoff run signoff/thawstack.toml` on 2026-12-23, on the design of commit 313bed2. Its
+figures are **extracted**: the three core leaves from their layout (capacitance only), the matches
+from their schematics; nine corner points and 30 mismatch samples. "Run S" is the schematic of the
+same design at tt alone (README, Results).
 
 | finding | covered by | state |
 |---|---|---|
-| R1 VG2 tracks Vgs2, not the rail; X idle 0.6-0.85 V | pa_bias: VR fed from a pmos copy of IREF into MHR, a replica of one M2 unit; `quiescent` and `vg2_rail` print x_idle_v; stretch row x_idle_window | VG2 tracks Vth2 (run S: rail shift 21.2-52.1 mV). X idle missed (stretch): 0.43-0.50 V (run S), below the window at every point (doc/failures.md F15) |
+| R1 VG2 tracks Vgs2, not the rail; X idle 0.6-0.85 V | pa_bias: VR fed from a pmos copy of IREF into MHR, a replica of one M2 unit; `quiescent` and `vg2_rail` print x_idle_v; stretch row x_idle_window | VG2 tracks Vth2 (run X: rail shift 21.2-52.1 mV). X idle missed (stretch): 0.43-0.50 V (run X), below the window at every point (doc/failures.md F15) |
 | R2 W2 2-4 mm, knee <= 0.5 V at ss/1.62 V | M2 = 10 x 300 um (3 mm); `psweep` at ss | see R14 |
-| R3 VG2 cap >= 10 x Cgs2, ripple <= 30 mV, R-C damping | CG 74 pF (15 x Cgs2) behind RD 4 ohm; `stress` prints vg2_ripple_mv against the core ground | missed (stretch): 98.7-161.4 mV at 1.98 V (run S); RD adds to the ripple (F22) |
-| R4 L_gnd and L_c kept after extraction; stability with lscale = 2 | LGND and LC in spice/thawstack_pa.spice, scaled by lscale; rows rollett_k, rollett_delta and their lscale = 2 rows | schematic met: K >= 1.48, and >= 1.35 with lscale 2 (run S). Extracted: K >= 1.023 (met), but 0.774 with lscale 2 at ff, -40 C (missed; doc/attempts/op1db-3.md) (run E) |
-| R5 no harmonic shunt C at D; hv rows as D - X and D - VG2 | pa_match_out is high-pass (choke, series C, shunt coil), nothing shunts D; `stress` takes both hv rows at the same instant | met: hv abs(Vds) <= 2.87 V, abs(Vgd) <= 2.10 V at 1.98 V (run S) |
+| R3 VG2 cap >= 10 x Cgs2, ripple <= 30 mV, R-C damping | CG 74 pF (15 x Cgs2) behind RD 4 ohm; `stress` prints vg2_ripple_mv against the core ground | missed (stretch): 110.8-169.2 mV at 1.98 V (run X); RD adds to the ripple (F22) |
+| R4 L_gnd and L_c kept after extraction; stability with lscale = 2 | LGND and LC in spice/thawstack_pa.spice, scaled by lscale; rows rollett_k, rollett_delta and their lscale = 2 rows | met extracted: K >= 1.38, and >= 1.09 with lscale 2 at ff, -40 C (run X), with RS 30 ohm (F26) |
+| R5 no harmonic shunt C at D; hv rows as D - X and D - VG2 | pa_match_out is high-pass (choke, series C, shunt coil), nothing shunts D; `stress` takes both hv rows at the same instant | met: hv abs(Vds) <= 2.78 V, abs(Vgd) <= 2.12 V at 1.98 V (run X) |
 | R6 model AM-AM/AM-PM as odd polynomials >= 7th order; `twotone` | not built (model, twotone) | pending: the model and the two-tone bench are not built |
-| R7 psweep's reference >= 20 dB below P1dB, gain_ss within 0.3 dB of S21, <= 1 dB steps, Pin = available power | `psweep` (22 steps, 1 dB apart from -11 to +5 dBm); rows gain_ss_error, psweep_reference_backoff; bench/rfmeas.py's P1dB search and its tests | met: gain_ss_error <= 0.006 dB, psweep back-off >= 30.1 dB, stress back-off >= 31.3 dB (run S); 21 tests pass |
-| R8 stress peaks over the whole held step, both entries, tmax <= T/200 | bench/stress.py: from_zero and from_below decks, maxima over each whole step | met: run at all nine points (run S) |
-| R9 holds >= 7 tau; refuse a drifting step | tau_bias 12 ns in bench/psweep.sp; psweep_post.py and stress.py refuse a drifting step | met: no step refused in run S; the refusal itself is tested on synthetic data only |
+| R7 psweep's reference >= 20 dB below P1dB, gain_ss within 0.3 dB of S21, <= 1 dB steps, Pin = available power | `psweep` (22 steps, 1 dB apart from -11 to +5 dBm); rows gain_ss_error, psweep_reference_backoff; bench/rfmeas.py's P1dB search and its tests | met: gain_ss_error <= 0.016 dB, psweep back-off >= 32.7 dB, stress back-off >= 34.5 dB (run X); 21 tests pass |
+| R8 stress peaks over the whole held step, both entries, tmax <= T/200 | bench/stress.py: from_zero and from_below decks, maxima over each whole step | met: run at all nine points (run X) |
+| R9 holds >= 7 tau; refuse a drifting step | tau_bias 12 ns in bench/psweep.sp; psweep_post.py and stress.py refuse a drifting step | met: no step refused in run X; the refusal itself is tested on synthetic data only |
 | R10 KLU off in .noise; hand estimate beside the floor | not built | pending: the model bench is not built |
-| R11 the gain is a lever for K | `sparam` at every corner point | S21 14.43-16.87 dB (run S), 13.92-16.36 dB (run E) |
-| C1 lv Vds to M1's own source | `stress` takes max abs(v(X) - v(VSSI)) | met in bench/stress.py; run at the nine points |
+| R11 the gain is a lever for K | `sparam` at every corner point; RS traded 1.3 dB of S21 at ss, 85 C for K with lscale 2 (F26) | S21 12.59-15.55 dB (run X) |
+| C1 lv Vds to M1's own source | `stress` takes max abs(v(X) - v(VSSI)) | met: lv abs(Vds) <= 0.80 V at the nine points (run X) |
 | C2 M2's bulk on VSS; only CG's branch on VSSC | pa_cg_hv ports X D VG2 VR VSS VSSC; the layout has no tap on VSSC; fault vssc_tapped | met: LVS matches in `signoff run signoff/thawstack_core.toml`, and the planted tap on VSSC is caught by lvs:pa_cg_hv |
-| C3 one P1dB for all benches | bench/rfmeas.py's P1dB search; rows psweep_reference_backoff and stress_reference_backoff | met: gain_ss_error <= 0.006 dB, psweep back-off >= 30.1 dB, stress back-off >= 31.3 dB (run S) |
-| R12 VG2 follows the rail | VR fed by a current source; bench `vg2_rail`, stretch row vg2_rail_shift (<= 50 mV) | VG2 follows Vth2: rail shift 21.2-52.1 mV (run S), missed (stretch) at ss 85 C only, by 2.1 mV (doc/failures.md F12); 28.4 mV at tt (run E) |
-| R13 the gate swings past the thin oxide's rating | M1 700 um behind a 201 ohm RG and a 20 ohm series rsil; `stress` row lv_vgs_peak (<= 1.2 V) | met: lv abs(Vgs) <= 1.04 V (run S) |
-| R14 M2's current caps OP1dB at ss | M2 10 x 300 um; Iq about 14 mA; output match load-pulled at ss, 1.62 V, 85 C; `psweep` at ss | missed: OP1dB 9.49 dBm at ss, 85 C (9.49-12.15 dBm, run S); PAE 17.72 % at ff, 85 C; the RD that the extracted core needs costs about 0.35 dB an ohm; four attempts in doc/attempts/ |
+| C3 one P1dB for all benches | bench/rfmeas.py's P1dB search; rows psweep_reference_backoff and stress_reference_backoff | met: gain_ss_error <= 0.016 dB, psweep back-off >= 32.7 dB, stress back-off >= 34.5 dB (run X) |
+| R12 VG2 follows the rail | VR fed by a current source; bench `vg2_rail`, stretch row vg2_rail_shift (<= 50 mV) | VG2 follows Vth2: rail shift 21.2-52.1 mV (run X), missed (stretch) at ss 85 C only, by 2.1 mV (doc/failures.md F12) |
+| R13 the gate swings past the thin oxide's rating | M1 700 um behind a 201 ohm RG and a 30 ohm series rsil; `stress` row lv_vgs_peak (<= 1.2 V) | met: lv abs(Vgs) <= 1.09 V (run X) |
+| R14 M2's current caps OP1dB at ss | M2 10 x 300 um; Iq about 14 mA; output match load-pulled at ss, 1.62 V, 85 C; `psweep` at ss | met extracted: OP1dB >= 10.80 dBm, PAE >= 23.2 % (ss, 85 C; run X). Missed at the crossing ss_bcs, 85 C: 9.87 dBm (doc/crossings.md). On the schematic four attempts were recorded (doc/attempts/) |
 | R15 VG2's capacitor returns through its own bond | CG returns through L_c (0.05 nH x lscale) to the core ground VSSI; stress takes VG2's ripple against VSSI | met in spice/thawstack_pa.spice and bench/stress.py; ripple see R3 |
 | R16 CI depends on a folder beside the clone | .ci/run names no folder beside the clone; `signoff run` compares the lock | met: .ci/run in a fresh clone in an empty folder with an empty HOME (the closing note gives the run) |
-| R17 K has little margin at ff, -40 C | `sparam` at lscale 1 and 2 at every corner point | the least K is at ff, -40 C in both runs: see R4 |
-| R18 the gate window | `stress` rows lv_vgd_peak and lv_vgs_peak at 1.98 V | met: lv abs(Vgd) <= 0.93 V, lv abs(Vgs) <= 1.04 V (run S) |
+| R17 K has little margin at ff, -40 C | `sparam` at lscale 1 and 2 at every corner point | the least K is at ff, -40 C: see R4 |
+| R18 the gate window | `stress` rows lv_vgd_peak and lv_vgs_peak at 1.98 V | met: lv abs(Vgd) <= 0.99 V, lv abs(Vgs) <= 1.09 V (run X) |
 | R19 2 to 2.5 mm of M2 cannot carry 80 mA at ss, 85 C | W2 3 mm; `psweep` at ss | see R14 |
-| R20 VG2 cannot reach 1.45-1.55 V at 1.62 V through a current source | a low-dropout pmos feed, VG2 about VDD - 0.19 V at 1.62 V (F11); `vg2_rail`, `quiescent`, `psweep` at ss | VG2 1.42 V at ss, -40 C, 1.62 V (doc/crossings.md); the dropout budget moved from 0.15 to 0.19 V |
-| R21 the input match loses 1.6-2.0 dB | `sparam` at ss, 85 C | S21 at ss, 85 C: 14.43 dB schematic, 13.92 dB extracted (run S) |
+| R20 VG2 cannot reach 1.45-1.55 V at 1.62 V through a current source | a low-dropout pmos feed, VG2 about VDD - 0.19 V at 1.62 V (F11); `vg2_rail`, `quiescent`, `psweep` at ss | VG2 1.42 V at ss, -40 C, 1.62 V (doc/crossings.md); the dropout budget moved from 0.15 to 0.19 V; OP1dB at ss, 85 C as R14 |
+| R21 the input match loses 1.6-2.0 dB | `sparam` at ss, 85 C | S21 at ss, 85 C: 12.59 dB extracted (run X), with RS 30 ohm |
 | R22 M2's finger width is a loss | 10 um fingers (the top of the hv card's range), 200 ohm of substrate resistance an instance; substrate ring around each M2 instance in the layout | S21 and OP1dB at ss as R14 and R21; fingers drawn as the model assumes (LVS match) |
-| R23 one hv instance's gate resistance undoes the common gate | M2 as ten instances; the layout draws each as its own device | done on the schematic; the extraction splits every finger (300 devices), so the model's gate resistance all but vanishes and the loop needs RD (F22) |
+| R23 one hv instance's gate resistance undoes the common gate | M2 as ten instances; the layout draws each as its own device | done; the extraction carries no gate resistance, so the VG2 loop needs RD (F22) |

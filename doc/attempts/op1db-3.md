@@ -13,3 +13,7 @@
   0.3 points, and stability at lscale = 2 still misses.
 - **Next:** damping that is resistive above the band but leaves VG2 a short in the band. Other
   levers are less drive at X (a lower R_opt) and a larger M2 for more current at ss.
+
+- **Since:** commit 313bed2 signs the rows on the extracted core, where OP1dB and PAE hold at all
+  nine corner points (README, Results). bench/extracted.toml, which this attempt names, went with
+  that commit.

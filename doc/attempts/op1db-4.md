@@ -19,6 +19,9 @@
   samples), and at ss, -40 C, 1.98 V, lv abs(Vgs) 1.12 V and lv abs(Vgd) 1.03 V.
 - **Why it was not kept:**
   - A deeper bias buys OP1dB and PAE with gain. At 20 um, S21 at ss, 85 C sits 0.04 dB above its
-    12 dB limit on the schematic, and the extraction takes about 0.5 dB more (run E).
+    12 dB limit on the schematic, and the extraction took about 0.5 dB more (op1db-3.md).
   - At 18 um, OP1dB still misses by 0.04 dB, and the gate's margin at 1.98 V shrinks to 0.08 V.
   - Neither was run at all nine points, so the CI-checked design stays at 15 um.
+
+- **Since:** commit 313bed2 signs the rows on the extracted core, where OP1dB and PAE hold at all
+  nine corner points (README, Results).
