@@ -1,9 +1,9 @@
 """thawstack-pa extraction reduction
 
 Magic writes each MOS finger as a device, about 670 in the core, and a transient then takes
-twenty times the schematic's. Without resistance the fingers of a device are exact parallel
-copies, so each set becomes one device with m = count and the mean diffusion areas and
-perimeters, which keeps the junction totals.
+twenty times the schematic's. Without resistance the fingers of a device share all four nets,
+so each set becomes one device with m = count and the mean diffusion areas and perimeters,
+which keeps the junction totals.
 
 Magic also names each resistor body as a net that holds only capacitance; ngspice finds no DC
 path there and needs its transient fallback for the operating point. Such a net is removed by

@@ -43,8 +43,9 @@ netlists, checked and extracted in CI, and every row of the amplifier is signed 
 L and finger counts from those netlists; no GDS is committed. `layout/render.py` makes the picture.
 `make extract` extracts them with Magic (`layout/extract.tcl`, capacitance only). `layout/reduce_netlist.py`
 then joins each device's parallel fingers into one device and removes the nets that only capacitors
-touch, both exact without resistance. The benches run on these netlists
-(`build/layout/CELL.extracted.spice`).
+touch. At tt, S21 on these netlists is within 0.012 dB of S21 on signoff's own extraction, one device
+a finger (doc/failures.md, F24). The benches run on these netlists (`build/layout/CELL.extracted.spice`),
+and signoff matches each against its schematic first.
 
 The benches are plain ngspice decks in `bench/`: sparam, psweep with its post script, quiescent,
 vg2_rail, and one short bench for each drawn leaf. stress (`bench/stress.py`) is a command bench.

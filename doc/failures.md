@@ -188,7 +188,8 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   mirror, 70 for M1, 30 for MHR, against about 25 multi-finger instances on the schematic.
 - Fix: `make extract` extracts the leaves with Magic (layout/extract.tcl, capacitance only), and
   layout/reduce_netlist.py joins each device's parallel fingers into one device with m = count and
-  the mean diffusion areas. Without resistance the fingers share all four nets, so the join is exact.
+  the mean diffusion areas. Without resistance the fingers share all four nets, and the totals of
+  width and diffusion area stay; the mean areas are the one approximation (F24 gives the check).
   signoff/thawstack.toml signs off on these netlists (the cells' `extracted` key); psweep at tt took
   1 min 48 s, and the whole `signoff run` about 6 minutes on 8 cores.
 
