@@ -11,7 +11,7 @@ PYTHON ?= python3
 include Makefile.netlist
 include Makefile.core
 
-.PHONY: typ corners stress check test lock help
+.PHONY: typ corners stress model twotone datasheet check test lock help
 
 help:
 	@echo "make netlist   netlist the leaf cells (cells/*.sch) to netlist/*.spice with xschem"
@@ -21,6 +21,9 @@ help:
 	@echo "make layout    draw the core leaves into build/layout/ with layout/core.tcl"
 	@echo "make extract   extract them with Magic and reduce the netlists (layout/reduce_netlist.py)"
 	@echo "make core      the layout, its extraction, and the benches on the extracted core at tt"
+	@echo "make model     fit the behavioural model at tt, 27 C and print its spectra and figures"
+	@echo "make twotone   the transistors' two-tone at tt, 27 C beside the model's IM3"
+	@echo "make datasheet doc/datasheet.md and its plots from the last signoff run of $(CONFIG)"
 	@echo "make check     the test command: netlist rebuild, known-answer tests, layout and signoff run"
 
 # The main job: small-signal and single-tone power sweep at the typical corner (extracted core).
@@ -36,9 +39,22 @@ corners: extract
 	$(SIM) vg2_rail
 	$(SIM) psweep
 	$(SIM) stress
+	$(SIM) model
+	$(SIM) twotone
 
 stress: extract
 	$(SIM) stress
+
+# The behavioural model, fitted on the extracted core at tt (model/thawstack_model.py, bench/model.py).
+model: extract
+	$(SIM) model --corner tt --at temp=27
+
+twotone: extract
+	$(SIM) twotone --corner tt --at temp=27
+
+# The datasheet and its plots, generated from the last `signoff run $(CONFIG)` (make check runs it).
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff/thawstack --out doc
 
 # Known-answer tests of the measurement code and of the extraction's reduction.
 test:

@@ -1,0 +1,539 @@
+"""Datasheet generator tests
+
+Each test builds a tiny project and a finished run of it in tmp_path: two corners at two
+temperatures, a few rows of each kind, and small bench files in the formats that the benches write.
+"""
+
+import contextlib
+import hashlib
+import importlib.util
+import io
+import json
+import os
+import pathlib
+import struct
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(HERE / "bench"))
+import rfmeas  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("datasheet", HERE / "scripts" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+POINTS = ["tt temp=27", "tt temp=85", "ss temp=27", "ss temp=85"]
+RUN_TIME = 1798003500  # 2026-12-23 05:25 UTC
+
+LIMITS = """kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.80
+temp = 27
+params = {lscale = 1}
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.62
+temp = 27
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {lscale = 1}
+
+[[spec]]
+name = "s21_2g4"
+about = "S21 at 2.4 GHz"
+figure = "sparam.s21_db"
+min = 12
+unit = "dB"
+at = {temp = [27, 85]}
+
+[[spec]]
+name = "op1db"
+about = "Output P1dB"
+figure = "psweep.op1db_dbm"
+min = 10
+unit = "dBm"
+at = {temp = [27, 85]}
+
+[[spec]]
+name = "lv_vds_peak"
+about = "lv |Vds| peak"
+figure = "stress.lv_vds_peak_v"
+max = 1.2
+unit = "V"
+at = {vdd = 1.98, temp = [27, 85]}
+
+[[spec]]
+name = "quiescent_power"
+about = "Quiescent power"
+figure = "quiescent.pq_mw"
+max = 55
+unit = "mW"
+corners = ["tt"]
+
+[[spec]]
+name = "quiescent_power_mismatch"
+about = "Quiescent power over mismatch samples"
+figure = "quiescent.pq_mw"
+max = 55
+unit = "mW"
+samples = 3
+
+[[spec]]
+name = "im3_0dbm"
+about = "Two-tone IM3 on the model"
+figure = "model.im3_dbc"
+max = -25
+unit = "dBc"
+at = {temp = [27, 85]}
+
+[[spec]]
+name = "model_p1db_error"
+about = "|model P1dB - transistor P1dB|"
+figure = "model.p1db_error_db"
+max = 1.0
+unit = "dB"
+at = {temp = [27, 85]}
+
+[[spec]]
+name = "oip3"
+about = "OIP3 on the model"
+figure = "model.oip3_dbm"
+min = 18
+unit = "dBm"
+stretch = true
+at = {temp = [27, 85]}
+"""
+
+CONFIG = """include = "signoff/tiny.limits.toml"
+
+[library]
+cells = ["pa_cs_lv", "pa_cg_hv", "pa_bias", "pa_match_in", "pa_match_out"]
+schematic = "netlist/{cell}.spice"
+
+[[cell]]
+name = "coil_q10"
+schematic = "spice/coil_q10.spice"
+
+[[cell]]
+name = "pa_cs_lv"
+layout = "build/layout/pa_cs_lv.gds"
+extracted = "build/layout/pa_cs_lv.extracted.spice"
+
+[[cell]]
+name = "pa_cg_hv"
+layout = "build/layout/pa_cg_hv.gds"
+extracted = "build/layout/pa_cg_hv.extracted.spice"
+
+[[cell]]
+name = "pa_bias"
+layout = "build/layout/pa_bias.gds"
+extracted = "build/layout/pa_bias.extracted.spice"
+
+[[bench]]
+name = "sparam"
+deck = "bench/sparam.sp"
+
+[[bench]]
+name = "psweep"
+deck = "bench/psweep.sp"
+post = "python3 bench/psweep_post.py"
+
+[[bench]]
+name = "quiescent"
+deck = "bench/quiescent.sp"
+
+[[bench]]
+name = "vg2_rail"
+deck = "bench/vg2_rail.sp"
+
+[[bench]]
+name = "model"
+command = "python3 model/thawstack_model.py"
+
+[[bench]]
+name = "twotone"
+command = "python3 bench/twotone.py"
+
+[[spec]]
+name = "x_idle_window"
+about = "M1's drain idles within 0.6 to 0.85 V"
+figure = "quiescent.x_idle_v"
+min = 0.6
+max = 0.85
+unit = "V"
+stretch = true
+at = {temp = [27, 85]}
+"""
+
+PENDING = """tiny:spec:oip3  stretch row missed at ss 85 C: the model's fit is short of the mark
+x_idle_window  stretch row missed: X idles low for the feed's dropout
+other:spec:s21_2g4  a key of another configuration, not of this one
+twotone  not built: the transistor two-tone bench
+"""
+
+AMPLIFIER = """* thawstack_pa: the whole amplifier
+.subckt thawstack_pa RFIN RFOUT VDD VSS IREF lscale=1
+XMI RFIN G VSSI pa_match_in
+LGND VSSI VSS {0.2n*lscale}
+LC VSSC VSSI {0.05n*lscale}
+.ends thawstack_pa
+"""
+
+# Row values at each point, chosen so that the worst point differs from the typical one
+VALUES = {
+    "s21_2g4": dict(zip(POINTS, [14.16, 13.20, 13.52, 12.59])),
+    "x_idle_window": dict(zip(POINTS, [0.473, 0.497, 0.452, 0.430])),
+    "im3_0dbm": dict(zip(POINTS, [-31.2, -30.4, -29.8, -28.7])),
+    "model_p1db_error": dict(zip(POINTS, [0.31, 0.42, 0.28, 0.55])),
+    "oip3": dict(zip(POINTS, [20.5, 19.8, 19.1, 17.6])),
+    "quiescent_power": {"tt": 35.58},
+    "quiescent_power_mismatch": {"tt sample 1": 36.10, "tt sample 2": 40.92, "tt sample 3": 33.23},
+}
+FIGURE_OF = {"s21_2g4": ("sparam", "s21_db"), "op1db": ("psweep", "op1db_dbm"),
+             "x_idle_window": ("quiescent", "x_idle_v"), "quiescent_power": ("quiescent", "pq_mw"),
+             "quiescent_power_mismatch": ("quiescent", "pq_mw"), "im3_0dbm": ("model", "im3_dbc"),
+             "model_p1db_error": ("model", "p1db_error_db"), "oip3": ("model", "oip3_dbm")}
+UNITS = {"s21_2g4": "dB", "op1db": "dBm", "x_idle_window": "V", "quiescent_power": "mW",
+         "quiescent_power_mismatch": "mW", "im3_0dbm": "dBc", "model_p1db_error": "dB", "oip3": "dBm"}
+MINIMUM = {"s21_2g4", "op1db", "oip3"}
+INPUTS = ["bench/sparam.sp", "bench/psweep.sp", "bench/quiescent.sp", "bench/vg2_rail.sp",
+          "netlist/pa_cs_lv.spice", "netlist/pa_cg_hv.spice", "netlist/pa_bias.spice",
+          "netlist/pa_match_in.spice", "netlist/pa_match_out.spice", "spice/thawstack_pa.spice",
+          "spice/coil_q10.spice", "build/layout/pa_cs_lv.extracted.spice",
+          "build/layout/pa_cg_hv.extracted.spice", "build/layout/pa_bias.extracted.spice"]
+
+
+def folder(where):
+    return where.replace(" ", "_").replace("=", "_")
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def power_sweep(gain_ss, p_sat):
+    """A post.log step table of a soft-compressing amplifier, and the P1dB that it gives."""
+    pin = np.round(np.array([-35, -28, -22, -17, -14, -11] + list(range(-10, 6))), 2)
+    gain = np.round(gain_ss - 10 * np.log10(1 + 10 ** ((pin - p_sat) / 10)), 3)
+    idd_ma = np.round(20 + 0.9 * 10 ** ((pin + gain) / 20), 2)
+    pae = rfmeas.pae_pct(rfmeas.watts(pin + gain), rfmeas.watts(pin), 1.8 * idd_ma * 1e-3)
+    found = rfmeas.p1db(pin, pin + gain, 1.8 * idd_ma * 1e-3)
+    lines = ["# psweep: 22 steps at 2.4 GHz, vdd = 1.8 V, ramp 1 ns, hold 84 ns; last 10 periods of each",
+             "# step  pin_dBm  pout_dBm  gain_dB  s11_dB  idd_mA  pae_%   V(G)_V  V(VG2)_V  dIdd_%  dVG_mV  "
+             "dVG2_mV  settled"]
+    for k in range(pin.size):
+        lines.append(f"# {k + 1:4d} {pin[k]:8.2f} {pin[k] + gain[k]:9.2f} {gain[k]:8.3f} {-19.4:7.2f} "
+                     f"{idd_ma[k]:7.2f} {pae[k]:6.2f} {0.567:8.4f} {1.3548:9.4f} {0:7.3f} {0:7.3f} {0:8.3f}  yes")
+    lines += [f"op1db_dbm = {found.op1db_dbm:.4f}", f"ip1db_dbm = {found.ip1db_dbm:.4f}",
+              f"psat_dbm = {np.max(pin + gain):.4f}"]
+    return "\n".join(lines) + "\n", round(found.op1db_dbm, 4)
+
+
+def touchstone(s21_db):
+    lines = ["!2-port S-parameter file", "# Hz S RI R 50", "!freq ReS11 ImS11 ReS21 ImS21 ReS12 ImS12 ReS22 ImS22"]
+    for frequency in (1e8, 5e8, 1e9, 2.4e9, 5e9, 1e10):
+        s21 = 10 ** (s21_db / 20) * np.exp(-abs(np.log10(frequency / 2.4e9)) * 3)
+        lines.append(f"{frequency:e} 0.3 -0.1 {s21:e} 0.2 0.001 0.0 -0.2 0.1")
+    return "\n".join(lines) + "\n"
+
+
+def spectrum(im3_dbm, floor_dbm):
+    offsets = np.arange(-6e6, 6e6 + 1, 50e3)
+    power = np.full(offsets.size, floor_dbm)
+    for tone, level in ((0.5e6, -3.0), (1.5e6, im3_dbm), (2.5e6, im3_dbm - 20)):
+        power[np.isclose(np.abs(offsets), tone)] = level
+    return "offset_hz,power_dbm\n" + "".join(f"{f:.1f},{p:.2f}\n" for f, p in zip(offsets, power))
+
+
+def model_files(where):
+    pin = np.arange(-30.0, 6.0, 2.5)
+    pout = pin + 14 - 10 * np.log10(1 + 10 ** ((pin - 5) / 10))
+    phase = -2.0 * 10 ** ((pin - 5) / 10)
+    model = pout + 0.03 * np.cos(pin)
+    fit = "pin_dbm,pout_dbm,phase_deg,model_pout_dbm,model_phase_deg\n" + "".join(
+        f"{a:.2f},{b:.4f},{c:.4f},{d:.4f},{c * 1.02:.4f}\n" for a, b, c, d in zip(pin, pout, phase, model))
+    check = "pin_dbm,pout_dbm,model_pout_dbm\n" + "".join(
+        f"{a + 1.25:.2f},{b + 1.2:.4f},{b + 1.25:.4f}\n" for a, b in zip(pin[-5:], pout[-5:]))
+    write(where / "model_fit.csv", fit)
+    write(where / "model_check.csv", check)
+    write(where / "model_twotone.csv", spectrum(-33.0, -120.0))
+
+
+def build(tmp_path):
+    """A project tree, committed in git, and a finished run of it that matches the tree."""
+    root, run = tmp_path / "project", tmp_path / "run"
+
+    # Write the project
+    write(root / "signoff" / "tiny.limits.toml", LIMITS)
+    write(root / "signoff" / "tiny.toml", CONFIG)
+    write(root / "signoff" / "pending", PENDING)
+    write(root / "spice" / "thawstack_pa.spice", AMPLIFIER)
+    write(root / "spice" / "coil_q10.spice", "* coil_q10: Q = 10 at 2.4 GHz\n.subckt coil_q10 A B l=1n\n"
+                                             "L1 A B {l}\n.ends\n")
+    for deck in ("sparam", "psweep", "quiescent", "vg2_rail"):
+        write(root / "bench" / f"{deck}.sp", f"* {deck}\nxpa rfin rfout vdd 0 iref thawstack_pa\n"
+                                             "iref vdd iref 300u\n.end\n")
+    for cell in ("pa_cs_lv", "pa_cg_hv", "pa_bias", "pa_match_in", "pa_match_out"):
+        write(root / "cells" / f"{cell}.sch", "v {xschem version=3.4.6}\n")
+        write(root / "netlist" / f"{cell}.spice", f".subckt {cell} A B\n.ends\n")
+    for cell in ("pa_cs_lv", "pa_cg_hv", "pa_bias"):
+        write(root / "build" / "layout" / f"{cell}.extracted.spice", f".subckt {cell} A B\nC0 A B 1f\n.ends\n")
+    (root / "doc").mkdir()
+    (root / "doc" / "core_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    write(root / ".gitignore", "build/\n")
+    git = ["git", "-C", str(root), "-c", "user.name=test", "-c", "user.email=test@example.invalid"]
+    subprocess.run([*git, "init", "-q"], check=True)
+    subprocess.run([*git, "add", "-A"], check=True)
+    subprocess.run([*git, "commit", "-q", "-m", "tiny project"], check=True)
+
+    # Write the bench folders
+    values = {name: dict(points) for name, points in VALUES.items()}
+    values["op1db"] = {}
+    for k, where in enumerate(POINTS):
+        post, op1db = power_sweep(14.2 - 0.3 * k, 5.0 - 0.3 * k)
+        write(run / "spec" / "psweep" / folder(where) / "post.log", post)
+        values["op1db"][where] = op1db
+        write(run / "spec" / "sparam" / folder(where) / "thawstack_pa.s2p", touchstone(values["s21_2g4"][where]))
+        write(run / "spec" / "sparam" / folder(where) / "run.log",
+              f"Circuit: tiny\ns21_db = {values['s21_2g4'][where]}\nk_min = 1.8\n")
+        write(run / "spec" / "quiescent" / folder(where) / "run.log",
+              f"x_idle_v = {values['x_idle_window'][where]}\npq_mw = 35.58\niq_ma = 14.3\n")
+        model = run / "spec" / "model" / folder(where)
+        write(model / "run.log", "".join(f"{FIGURE_OF[name][1]} = {values[name][where]}\n"
+                                         for name in ("im3_0dbm", "model_p1db_error", "oip3"))
+              + "noise_floor_dbm_hz = -152.4\ndynamic_range_db = 61.3\nop1db_transistors_dbm = 12.7\n")
+    write(run / "spec" / "quiescent" / "tt" / "run.log", "pq_mw = 35.58\n")
+    for where, value in VALUES["quiescent_power_mismatch"].items():
+        write(run / "spec" / "quiescent" / folder(where) / "run.log", f"pq_mw = {value}\n")
+    model_files(run / "spec" / "model" / "tt_temp_27")
+    tones = "".join(f"{(k - 0.5) * 1e6:.1f},{level:.4f}\n"
+                    for k, level in zip(range(-2, 4), [-51.0, -31.2, -3.0, -3.1, -30.6, -50.2]))
+    write(run / "spec" / "twotone" / "tt_temp_27" / "twotone_spectrum.csv", "offset_hz,power_dbm\n" + tones)
+    write(run / "spec" / "twotone" / "tt_temp_27" / "command.log",
+          "# twotone\nim3_dbc = -30.9\nmodel_im3_dbc = -31.5\nim3_model_error_db = 0.6\n")
+
+    # Write values.csv and the report
+    lines = ["row,where,value,unit,netlist"]
+    figures = {}
+    for name, points in values.items():
+        lines += [f"{name},{where},{value},{UNITS[name]},schematic" for where, value in points.items()]
+        if name == "x_idle_window":
+            figures[f"spec.{name}"] = min(points.values(), key=lambda v: min(v - 0.6, 0.85 - v))
+        else:
+            figures[f"spec.{name}"] = (min if name in MINIMUM else max)(points.values())
+    write(run / "spec" / "values.csv", "\n".join(lines) + "\n")
+    items = [{"name": name, "status": "pass", "text": "met"}
+             for name in ("s21_2g4", "op1db", "quiescent_power", "quiescent_power_mismatch", "im3_0dbm",
+                          "model_p1db_error")]
+    items.append({"name": "lv_vds_peak", "status": "fail", "text": "there is no [[bench]] named stress yet"})
+    notes = ["stretch row oip3, missed on the schematic: 17.6 dBm (at least 18) at ss temp=85",
+             "stretch row x_idle_window, missed on the schematic: 0.43 V at ss temp=85"]
+    report = {"name": "tiny", "verdict": "OPEN", "not_run": [], "figures": figures,
+              "checks": {"spec": {"status": "open", "items": items, "notes": notes}},
+              "inputs": {name: hashlib.sha256((root / name).read_bytes()).hexdigest() for name in INPUTS}}
+    write(run / "report.json", json.dumps(report, indent=1))
+    os.utime(run / "report.json", (RUN_TIME, RUN_TIME))
+    return root, run, values
+
+
+def generate(tmp_path, root, run):
+    """Run the generator on the tiny project: its exit code, progress and errors."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = datasheet.main(["--root", str(root), "--run", str(run), "--out", str(tmp_path / "doc"),
+                               "--config", str(root / "signoff" / "tiny.toml")])
+    return code, out.getvalue(), err.getvalue()
+
+
+def table(text):
+    """{row: [cells]} of the datasheet's figure table."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("| `") and line.count(" | ") >= 7:
+            cells = [cell.strip() for cell in line.strip("|").split(" | ")]
+            rows[cells[0].split("`")[1]] = cells
+    return rows
+
+
+@pytest.fixture(scope="module")
+def made(tmp_path_factory):
+    """One good run, its datasheet read by the tests that need no change to it."""
+    tmp_path = tmp_path_factory.mktemp("made")
+    root, run, values = build(tmp_path)
+    code, out, err = generate(tmp_path, root, run)
+    assert code == 0, err
+    return tmp_path, (tmp_path / "doc" / "datasheet.md").read_text(), out, values
+
+
+# List every row of both files with its typical and worst value and where
+def test_table_holds_every_row_with_typical_and_worst(made):
+    _, text, _, values = made
+    rows = table(text)
+    assert set(rows) == {"s21_2g4", "op1db", "lv_vds_peak", "quiescent_power", "quiescent_power_mismatch",
+                         "im3_0dbm", "model_p1db_error", "oip3", "x_idle_window"}
+    # columns: row, what, limit, typical, worst, where, source, state
+    assert rows["s21_2g4"][2:7] == [">= 12 dB", "14.16 dB", "12.59 dB", "ss, 85 C", "extracted"]
+    assert rows["x_idle_window"][2:6] == ["0.6 to 0.85 V", "0.473 V", "0.430 V", "ss, 85 C"]
+    assert rows["im3_0dbm"][3:7] == ["-31.2 dBc", "-28.7 dBc", "ss, 85 C", "model"]
+    assert rows["model_p1db_error"][6] == "model vs extracted"
+    assert rows["quiescent_power"][3:6] == ["35.6 mW", "-", "tt, 27 C only"]
+    assert rows["quiescent_power_mismatch"][3:6] == ["-", "40.9 mW", "tt, 27 C, sample 2 of 3"]
+    op1db = values["op1db"]
+    worst = min(op1db, key=op1db.get)
+    assert rows["op1db"][3] == f"{op1db['tt temp=27']:.2f} dBm"
+    assert rows["op1db"][4] == f"{op1db[worst]:.2f} dBm"
+    assert rows["x_idle_window"][0] == "`x_idle_window` (project, stretch)"
+    assert rows["s21_2g4"][7] == "met" and rows["oip3"][7] == "missed; pending"
+
+
+# Mark the pending rows and give their reasons
+def test_pending_rows_are_marked(made):
+    _, text, _, _ = made
+    rows = table(text)
+    assert rows["x_idle_window"][7] == "missed; pending"
+    assert "- `x_idle_window`: stretch row missed: X idles low for the feed's dropout" in text
+    assert "- `oip3`: stretch row missed at ss 85 C" in text
+    assert "pending" not in rows["s21_2g4"][7]
+
+
+# List a row with no value in the run as not measured, and its bench as not made
+def test_row_absent_from_run_is_not_measured(made):
+    _, text, _, _ = made
+    rows = table(text)
+    assert rows["lv_vds_peak"][3:6] == ["-", "-", "-"]
+    assert rows["lv_vds_peak"][7] == "not measured in this run"
+    assert "- Bench stress (rows lv_vds_peak): not in the configuration." in text
+    assert "- Bench vg2_rail: in the configuration, but no folder in this run." in text
+    assert "lumped L with series R for Q = 10 (spice/coil_q10.spice)" in text
+
+
+# Name the run, its date, the commit and the verdict first
+def test_header_names_run_commit_and_verdict(made):
+    tmp_path, text, out, _ = made
+    commit = subprocess.run(["git", "-C", str(tmp_path / "project"), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    head = text.split("\n\n")[1]
+    assert "`scripts/datasheet.py` (`make datasheet`)" in head
+    assert f"`{tmp_path / 'run'}` of 2026-12-23 05:25 UTC" in head
+    assert f"commit {commit};" in head and "**SIGNOFF OPEN**" in head
+    assert "datasheet: reading" in out and "datasheet: wrote" in out
+
+
+# Write small 640 x 400 plots, each linked, and link the drawn core
+def test_plots_are_small_and_linked(made):
+    tmp_path, text, _, _ = made
+    doc = tmp_path / "doc"
+    plots = sorted(path.name for path in doc.glob("datasheet_*.png"))
+    assert plots == ["datasheet_model_fit.png", "datasheet_power.png", "datasheet_sparam.png",
+                     "datasheet_twotone.png"]
+    for name in plots:
+        data = (doc / name).read_bytes()
+        assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) <= 80_000
+        assert struct.unpack(">II", data[16:24]) == (640, 400)
+        assert f"]({name})" in text
+    assert "](../project/doc/core_layout.png)" in text
+    assert "the transistors' (extracted, spec/twotone/tt_temp_27/twotone_spectrum.csv)" in text
+
+
+# Give the figures that no row judges, from the typical folder
+def test_unjudged_figures_come_from_the_typical_folder(made):
+    _, text, _, _ = made
+    assert "| `sparam.k_min` | tt, 27 C | 1.800 | extracted |" in text
+    assert "| `model.noise_floor_dbm_hz` | tt, 27 C | -152.4 dBm/Hz | model |" in text
+    assert "| `twotone.im3_dbc` | tt, 27 C | -30.9 dBc | extracted |" in text
+    assert "| `twotone.model_im3_dbc` | tt, 27 C | -31.5 dBc | model |" in text
+    assert "| `twotone.im3_model_error_db` | tt, 27 C | 0.60 dB | model vs extracted |" in text
+    assert "| `model.op1db_transistors_dbm` | tt, 27 C | 12.70 dBm | extracted |" in text
+
+
+# Refuse a run whose input hash differs from the tree
+def test_stale_input_hash_fails(tmp_path):
+    root, run, _ = build(tmp_path)
+    write(root / "netlist" / "pa_bias.spice", ".subckt pa_bias A B\nR1 A B 1k\n.ends\n")
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 1
+    assert "another design" in err and "netlist/pa_bias.spice (changed)" in err
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+# Name the commit's changes when the run is of an uncommitted tree
+def test_uncommitted_input_is_named(tmp_path):
+    root, run, _ = build(tmp_path)
+    write(root / "netlist" / "pa_bias.spice", ".subckt pa_bias A B\nR1 A B 1k\n.ends\n")
+    report = json.loads((run / "report.json").read_text())
+    changed = (root / "netlist" / "pa_bias.spice").read_bytes()
+    report["inputs"]["netlist/pa_bias.spice"] = hashlib.sha256(changed).hexdigest()
+    write(run / "report.json", json.dumps(report))
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 0, err
+    assert "with uncommitted changes to netlist/pa_bias.spice" in (tmp_path / "doc" / "datasheet.md").read_text()
+
+
+# Refuse a run without values.csv
+def test_missing_values_csv_fails(tmp_path):
+    root, run, _ = build(tmp_path)
+    (run / "spec" / "values.csv").unlink()
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 1 and "values.csv is missing" in err
+
+
+# Refuse a run without a verdict
+def test_missing_verdict_fails(tmp_path):
+    root, run, _ = build(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    del report["verdict"]
+    write(run / "report.json", json.dumps(report))
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 1 and "no verdict" in err
+
+
+# Refuse a value that is not a number
+def test_unparsed_value_fails(tmp_path):
+    root, run, _ = build(tmp_path)
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("14.16,dB", "14.1.6,dB"))
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 1 and "'14.1.6' is not a number" in err
+
+
+# Refuse a needed plot file that the run lacks
+def test_missing_model_fit_fails(tmp_path):
+    root, run, _ = build(tmp_path)
+    (run / "spec" / "model" / "tt_temp_27" / "model_fit.csv").unlink()
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 1 and "model_fit.csv is missing" in err
+
+
+# Refuse a statement of the runs not made that the run contradicts
+def test_contradicted_run_not_made_fails(tmp_path):
+    root, run, _ = build(tmp_path)
+    write(run / "spec" / "sparam" / "tt_sample_1" / "run.log", "s21_db = 14.0\n")
+    write(run / "spec" / "sparam" / "tt_sample_1" / "thawstack_pa.s2p", touchstone(14.0))
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 1 and "no mismatch samples on the RF benches" in err and "sparam has 1" in err
+
+
+# Read the corner points of values.csv and of the run's folders
+def test_points_parse():
+    corners = {"tt": {"temp": 27, "params": {"lscale": 1}}, "ff": {"temp": 27}}
+    point = datasheet.parse_point("ff lscale=2 temp=-40", corners, "test")
+    assert point["params"] == {"lscale": 2.0, "temp": -40.0}
+    assert datasheet.label(point, corners) == "ff, -40 C, lscale 2"
+    assert datasheet.parse_point("tt sample 6", corners, "test")["sample"] == 6
+    assert datasheet.parse_point("tt sample=7", corners, "test")["sample"] == 7
+    assert datasheet.folder_point("tt_temp_27_vdd_1.98", corners, "test")["params"] == {"temp": 27.0, "vdd": 1.98}
+    assert datasheet.is_typical(datasheet.parse_point("tt", corners, "test"), corners)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_point("nokit temp=27", corners, "test")

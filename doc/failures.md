@@ -216,3 +216,23 @@ design team's own ngspice decks on the same kit models and netlists, before the 
 - Fix: RS, the series rsil at the gate, from 20 to 30 ohm (4 x 16 um). Scratch runs at ff, -40 C,
   lscale = 2: K 1.034 / 1.087 / 1.139 / 1.190 / 1.395 with l = 15 / 16 / 17 / 18 / 22 um, against
   S21 at ss, 85 C of 12.59 dB at 16 um and 12.19 dB at 18 um. 16 um holds both rows with margin.
+
+## F27. The noise check hid every model figure once the bias moved
+- Seen: the model bench at tt, 27 C on a scratch copy with MB drawn 45 um (Iq 2.2 mA, X idle 0.14 V):
+  it stopped at the noise check, ".noise -165.65 dBm/Hz, more than 3 dB from the hand estimate
+  -168.69 dBm/Hz", and printed no fit, IM3 or P1dB.
+- Cause: the hand estimate holds the source, RS, RG and M1 only; with M1 starved, the noise of M2 and
+  of the bias network is no longer small, and the bench treated the 3 dB bound as a run failure.
+- Fix: the bench prints noise_hand_error_db, and the project's row noise_hand_error holds it to 3 dB
+  (design review R10). The bench still stops when .noise gives no floor at all (as under KLU).
+
+## F28. The model bench's fixed sweeps refused a design with low P1dB
+- Seen: model bench at tt, 27 C on a scratch copy with R2 drawn 28.5 um: "the lowest step (-28.00 dBm)
+  is only 17.38 dB below the input P1dB (-10.62 dBm); the fit needs 25 dB". With the sweep from
+  -36 dBm, the fault vr_ratio at ff, -40 C stopped the same way (input P1dB -11.18 dBm, 24.82 dB).
+- Cause: the fit's sweep started at -28 dBm, set from the nine corner points of run X (input P1dB
+  -2.4 to +0.5 dBm), and the check sweep had fixed levels near that P1dB.
+- Fix: the fit's sweep runs from -38 to +5 dBm in 1 dB steps (25 dB below an input P1dB down to
+  -13 dBm), and the check sweep takes its levels from the fitted P1dB, half a dB between the fit's
+  steps (bench/amsweep.py). A design whose output cannot reach 0 dBm per tone still stops the bench:
+  the IM3 row has no value there.
