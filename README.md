@@ -48,23 +48,56 @@ a finger (doc/failures.md, F24). The benches run on these netlists (`build/layou
 and signoff matches each against its schematic first.
 
 The benches are plain ngspice decks in `bench/`: sparam, psweep with its post script, quiescent,
-vg2_rail, and one short bench for each drawn leaf. stress (`bench/stress.py`) is a command bench.
-`bench/rfmeas.py` holds the measurement code that psweep and stress share: DFT, available power, PAE and
-the one P1dB definition. Its known-answer tests are in `tests/test_rfmeas.py`.
+vg2_rail, and one short bench for each drawn leaf. stress, model and twotone are command benches
+(`bench/stress.py`, `bench/model.py`, `bench/twotone.py`); `bench/runner.py` writes and runs their
+decks. `bench/rfmeas.py` holds the measurement code that every power bench shares: DFT, available
+power, PAE and the one P1dB definition. Its known-answer tests are in `tests/test_rfmeas.py`.
+
+## The behavioural model
+
+`model/thawstack_model.py` is a quasi-memoryless complex baseband model, y = G(|x|) exp(j Phi(|x|)) x / |x|,
+with the complex gain an odd polynomial of order 11 in |x|. It is fitted by relative least squares on
+a transistor sweep, so that gain expansion and the cubic term near threshold are held (design review
+R6). It carries an output noise floor, and gives the two-tone spectrum at 1 MHz spacing, IM3, the spot
+OIP3 at the stated tone level and the dynamic range. The file's docstring gives the equations. Its
+known-answer tests (`tests/test_model.py`) use a cubic stage (IM3 and OIP3 in closed form), a tanh
+stage (P1dB) and a class-AB curve with gain expansion.
+
+The `model` bench fits it at each corner point, on the extracted core:
+
+| step | what it does | row |
+|---|---|---|
+| resistor noise | a lone rppd like RG and a lone rsil like RS make sqrt(4kTR) in `.noise` (within 0.5 dB), else the bench stops | - |
+| noise floor | `.noise` at 2.4 GHz with the sparse solver (KLU off) and a noiseless load, beside a hand estimate from the source, RS, RG and M1 (gamma 2/3, with `.ac` transfers) | noise_hand_error |
+| fit | a transistor sweep from -38 to +5 dBm available in 1 dB steps, each held 7 x tau_bias; the model fitted on its AM-AM and AM-PM | model_fit_error (at the two-tone peak envelope) |
+| check | a second transistor sweep at levels half a dB between the fit's; P1dB of both with the one definition | model_p1db_error |
+| two tones | the model at 0 dBm output per tone | im3_0dbm, oip3 |
+
+It prints im3_dbc, oip3_dbm, p1db_error_db, fit_error_db, noise_floor_dbm_hz and dynamic_range_db
+(OP1dB less the floor in 1 MHz), and writes model_fit.csv, model_check.csv and model_twotone.csv into
+its run folder. `twotone` measures what the model's missing memory costs: it fits the model the same
+way, drives the transistors with two tones at 2400 and 2401 MHz at the model's level for 0 dBm per
+tone (checked to 0.25 dB, at most three runs), and records 1 us after 125 ns of settling. It prints
+the transistors' IM3 beside the model's at the same tone power, at tt, 27 C and at ss, 85 C, where
+the model's IM3 margin is least.
 
 ## Results
 
-Run X is `signoff run signoff/thawstack.toml` on 2026-12-23, on the design of commit 313bed2. It is
-**extracted**: pa_cs_lv, pa_cg_hv and pa_bias come from their layout, and the lumped matches from
-their schematics. signoff's table says "met on the schematic" for that reason. Run S is `signoff sim
-signoff/thawstack.toml BENCH --corner tt --at temp=27 --schematic` of the same design, one bench at a
-time (stress also at vdd=1.98): **schematic**, tt alone.
+Run M is `signoff run signoff/thawstack.toml` of 2026-12-23 (07:02 to 07:28 UTC, 25 min 28 s on 8
+cores), on the tree of commit ca8c1a5 (less one unused import that the commit removed from
+bench/noisefloor.py), whose circuits are those of commit 313bed2; it ended **SIGNOFF PASS**. Its figures are **extracted**: pa_cs_lv, pa_cg_hv and pa_bias come from their layout, and
+the lumped matches from their schematics. signoff's table says "met on the schematic" for that
+reason. The model rows are tagged **model**: the model fitted at that corner point on the extracted
+core. Every row that run X (the same configuration on 313bed2, before the model) also measured reads
+the same in run M to eight digits. Run S is `signoff sim signoff/thawstack.toml BENCH --corner tt
+--at temp=27 --schematic` of the same design, one bench at a time (stress also at vdd=1.98):
+**schematic**, tt alone. `doc/datasheet.md` is generated from run M.
 
 "Worst" is the worst value over the corner points that the row names: tt 1.80 V, ss 1.62 V (wcs
 passives) and ff 1.98 V (bcs passives), each at -40, 27 and 85 C. The stress rows are taken at 1.98 V
 at every corner.
 
-| row | limit | schematic, tt 27 C (run S) | extracted, tt 27 C (run X) | extracted worst (where, run X) | state |
+| row | limit | schematic, tt 27 C (run S) | extracted, tt 27 C (run M) | extracted worst (where, run M) | state |
 |---|---|---|---|---|---|
 | S21 at 2.4 GHz | >= 12 dB | 14.62 dB | 14.16 dB | 12.59 dB (ss 85 C) | met |
 | Rollett K, 0.1-10 GHz | >= 1 | 2.50 | 1.82 | 1.38 (ff -40 C) | met |
@@ -78,10 +111,10 @@ at every corner.
 | hv abs(Vgd) peak, 1.98 V | <= 3.3 V | 1.94 V | 1.95 V | 2.12 V (ff -40 C) | met |
 | Quiescent power | <= 55 mW | 35.6 mW | 35.6 mW | (tt only) | met |
 | Quiescent power, 30 mismatch samples | <= 55 mW | - | - | 40.9 mW (sample 6) | met |
-| IM3 at 0 dBm per tone (model) | <= -25 dBc | - | - | - | not built |
-| model P1dB error | <= 1 dB | - | - | - | not built |
+| IM3 at 0 dBm per tone (model) | <= -25 dBc | - | -45.7 dBc | -44.0 dBc (ss 85 C) | met |
+| model P1dB error | <= 1 dB | - | 0.051 dB | 0.062 dB (tt 85 C) | met |
 | S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -21.4 dB | -16.8 dB | -13.4 dB (ss 85 C) | met |
-| OIP3 (model, stretch) | >= 18 dBm | - | - | - | not built |
+| OIP3 (model, stretch) | >= 18 dBm | - | 22.85 dBm | 21.99 dBm (ss 85 C) | met |
 | project: K with lscale = 2 | >= 1 | 2.39 | 1.63 | 1.09 (ff -40 C) | met |
 | project: abs(Delta) with lscale = 2 | <= 1 | 0.687 | 0.887 | 0.901 (ff -40 C) | met |
 | project: lv abs(Vgs) peak, 1.98 V | <= 1.2 V | 0.96 V | 1.03 V | 1.09 V (ss -40 C) | met |
@@ -91,6 +124,9 @@ at every corner.
 | project: X idle 0.6-0.85 V (stretch) | 0.6-0.85 V | 0.473 V | 0.473 V | 0.430 V (ff -40 C) | missed everywhere |
 | project: VG2 ripple, 1.98 V (stretch) | <= 30 mV | 135 mV | 143 mV | 169 mV (ss 85 C) | missed everywhere |
 | project: VG2 rail shift (stretch) | <= 50 mV | 28.4 mV | 28.4 mV | 52.1 mV (ss 85 C) | missed at ss 85 C |
+| project: abs(model IM3 - transistor IM3), twotone | <= 3 dB | - | 0.39 dB | 0.18 dB (ss 85 C, its one other point) | met |
+| project: model fit error at the two-tone peak envelope | <= 0.2 dB | - | 0.034 dB | 0.050 dB (tt -40 C) | met |
+| project: abs(.noise floor - hand estimate) | <= 3 dB | - | 0.61 dB | 0.66 dB (tt 85 C) | met |
 
 The extracted core has less gain but more power than the schematic. The schematic's MOS carry the
 kit's pre-layout estimate of overlap and fringe capacitance (pre_layout=1); the extraction replaces it
@@ -108,7 +144,18 @@ that crossing and the others are in `doc/crossings.md`. Everything not met or no
 and the review findings with what covers them in `doc/review.md`. Four attempts on OP1dB, made on the
 schematic before the rows were signed extracted, are in `doc/attempts/`.
 
-Not run: the model, any two-tone transistor run, and any noise run.
+The model agrees with the transistors. Its P1dB is within 0.062 dB of a transistor sweep it was
+never fitted on, and its IM3 is within 0.39 dB of the transistors' two-tone (-46.2 dBc at tt, 27 C;
+-43.8 dBc at ss, 85 C). The gain expands by only 0.003 dB at tt before it compresses, so IM3 at
+0 dBm per tone sits 19 dB inside the limit; design review R6 expected -25 to -35 dBc from a deeper bias. The model's IM5 (-64.8 to -70.9 dBc) reads 14 to
+20 dB above the transistors' (-79.6 and -86.9 dBc at the two twotone points), so you should not
+take IM5 from the model. The output noise floor is -154.0 to -154.5 dBm/Hz and the dynamic range
+105.2 to 108.6 dB over the nine points. The fault vr_ratio draws MPS with 100 fingers in place of
+225. At tt, 27 C it lowers VG2 by 0.37 V and OP1dB by 11.5 dB, and the model's IM3 reads -19.4 to
+-21.2 dBc at all nine points in run M. signoff's faults check catches it on spec:im3_0dbm.
+
+Not run: mismatch samples on the RF benches, and the transistor two-tone at the other seven corner
+points (doc/datasheet.md, Runs not made, has the whole list).
 
 ## Commands
 
@@ -120,11 +167,15 @@ Not run: the model, any two-tone transistor run, and any noise run.
 | `make layout` | draw the core leaves into build/layout/ (seconds) |
 | `make extract` | extract them and reduce the netlists the benches use (seconds) |
 | `make core` | the layout, its extraction, the leaf benches, and sparam, psweep, quiescent and vg2_rail on the extracted core at tt |
+| `make model` | fit the model at tt, 27 C and print its spectra and figures (about 6 minutes) |
+| `make twotone` | the transistors' two-tone at tt, 27 C beside the model's IM3 |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run signoff/thawstack.toml` in `build/signoff/thawstack` |
 | `make check` | the test command |
 
 `make check` is the test command, and CI runs it through `.ci/run`. It checks four things:
 - the committed netlists equal a rebuild from the schematics;
-- the known-answer tests of the measurement code and of the extraction's reduction pass (pytest);
+- the known-answer tests of the measurement code, the model, the datasheet generator and the
+  extraction's reduction pass (pytest);
 - the layout builds and is extracted;
 - `signoff run` ends SIGNOFF PASS or SIGNOFF OPEN for each configuration in `signoff/`
   (thawstack.toml, thawstack_core.toml).
@@ -141,4 +192,4 @@ specification's lock and is never edited. `signoff/thawstack.toml` includes it a
 the cells, the project's own rows and the faults.
 
 The project also needs ngspice 45, xschem, Magic, Netgen, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with NumPy and pytest.
+`$PDK_ROOT`, and Python 3 with NumPy, matplotlib (for the datasheet's plots) and pytest.

@@ -11,8 +11,10 @@ The states are:
 
 "Run X" is `signoff run signoff/thawstack.toml` on 2026-12-23, on the design of commit 313bed2. Its
 figures are **extracted**: the three core leaves from their layout (capacitance only), the matches
-from their schematics; nine corner points and 30 mismatch samples. "Run S" is the schematic of the
-same design at tt alone (README, Results).
+from their schematics; nine corner points and 30 mismatch samples. "Run M" is the same command on
+commit ca8c1a5, which adds the model and twotone benches to the same circuits; every row that both
+runs measured reads the same to eight digits. "Run S" is the schematic of the same design at tt alone
+(README, Results).
 
 | finding | covered by | state |
 |---|---|---|
@@ -21,11 +23,11 @@ same design at tt alone (README, Results).
 | R3 VG2 cap >= 10 x Cgs2, ripple <= 30 mV, R-C damping | CG 74 pF (15 x Cgs2) behind RD 4 ohm; `stress` prints vg2_ripple_mv against the core ground | missed (stretch): 110.8-169.2 mV at 1.98 V (run X); RD adds to the ripple (F22) |
 | R4 L_gnd and L_c kept after extraction; stability with lscale = 2 | LGND and LC in spice/thawstack_pa.spice, scaled by lscale; rows rollett_k, rollett_delta and their lscale = 2 rows | met extracted: K >= 1.38, and >= 1.09 with lscale 2 at ff, -40 C (run X), with RS 30 ohm (F26) |
 | R5 no harmonic shunt C at D; hv rows as D - X and D - VG2 | pa_match_out is high-pass (choke, series C, shunt coil), nothing shunts D; `stress` takes both hv rows at the same instant | met: hv abs(Vds) <= 2.78 V, abs(Vgd) <= 2.12 V at 1.98 V (run X) |
-| R6 model AM-AM/AM-PM as odd polynomials >= 7th order; `twotone` | not built (model, twotone) | pending: the model and the two-tone bench are not built |
+| R6 model AM-AM/AM-PM as odd polynomials >= 7th order; `twotone` | model/thawstack_model.py (order 11, relative least squares) and its tests on cubic, tanh and class-AB curves; `model` fits on 1 dB steps from -38 dBm, >= 25 dB below P1dB, and prints fit_error_db at the two-tone peak envelope (row model_fit_error); `twotone` at tt, 27 C and ss, 85 C (rows twotone_im3_error_typ, _margin) | met (run M): model IM3 -45.7 dBc at tt, -44.0 dBc worst (ss, 85 C); transistors -46.2 and -43.8 dBc, model within 0.39 dB; fit error <= 0.050 dB; model P1dB within 0.062 dB of an unseen sweep |
 | R7 psweep's reference >= 20 dB below P1dB, gain_ss within 0.3 dB of S21, <= 1 dB steps, Pin = available power | `psweep` (22 steps, 1 dB apart from -11 to +5 dBm); rows gain_ss_error, psweep_reference_backoff; bench/rfmeas.py's P1dB search and its tests | met: gain_ss_error <= 0.016 dB, psweep back-off >= 32.7 dB, stress back-off >= 34.5 dB (run X); 21 tests pass |
 | R8 stress peaks over the whole held step, both entries, tmax <= T/200 | bench/stress.py: from_zero and from_below decks, maxima over each whole step | met: run at all nine points (run X) |
 | R9 holds >= 7 tau; refuse a drifting step | tau_bias 12 ns in bench/psweep.sp; psweep_post.py and stress.py refuse a drifting step | met: no step refused in run X; the refusal itself is tested on synthetic data only |
-| R10 KLU off in .noise; hand estimate beside the floor | not built | pending: the model bench is not built |
+| R10 KLU off in .noise; hand estimate beside the floor | bench/noisefloor.py: `.options sparse` and a log with no KLU; a lone rppd (RG's size) and rsil (RS's size) must give sqrt(4kTR) within 0.5 dB; hand estimate from the source, RS, RG and M1 with .ac transfers (row noise_hand_error <= 3 dB) | met (run M): floor -154.0 to -154.5 dBm/Hz, hand estimate within 0.66 dB; both resistors make their thermal noise (0.00 dB) |
 | R11 the gain is a lever for K | `sparam` at every corner point; RS traded 1.3 dB of S21 at ss, 85 C for K with lscale 2 (F26) | S21 12.59-15.55 dB (run X) |
 | C1 lv Vds to M1's own source | `stress` takes max abs(v(X) - v(VSSI)) | met: lv abs(Vds) <= 0.80 V at the nine points (run X) |
 | C2 M2's bulk on VSS; only CG's branch on VSSC | pa_cg_hv ports X D VG2 VR VSS VSSC; the layout has no tap on VSSC; fault vssc_tapped | met: LVS matches in `signoff run signoff/thawstack_core.toml`, and the planted tap on VSSC is caught by lvs:pa_cg_hv |
