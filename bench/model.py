@@ -13,7 +13,7 @@ import amsweep  # noqa: E402
 import noisefloor  # noqa: E402
 import rfmeas  # noqa: E402
 import thawstack_model  # noqa: E402
-from runner import BenchError, Runner, tau_bias  # noqa: E402
+from runner import Runner, print_figures, serve, tau_bias  # noqa: E402
 
 TONE_DBM = 0.0          # output power per tone of the two-tone rows (thawstack-pa specification)
 SPACING_HZ = 1e6
@@ -82,13 +82,8 @@ def main():
         "noise_hand_error_db": abs(floor.noise_floor_dbm_hz - floor.hand_dbm_hz),
         "dynamic_range_db": model.dynamic_range_db(modelled.op1db_dbm),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, rfmeas.MeasureError, thawstack_model.ModelError, OSError) as error:
-        print(f"model: error: {error}")
-        sys.exit(1)
+    serve("model", main, (thawstack_model.ModelError,))

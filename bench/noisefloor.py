@@ -15,6 +15,8 @@ RESISTOR_TOLERANCE_DB = 0.5
 CHECK_FREQUENCY = 1e6     # a lone resistor's noise, far below its parasitic poles
 CS_PATH = ["xcore", "xcs"]  # pa_cs_lv inside thawstack_pa
 MATCH_PATH = ["xmi"]        # pa_match_in
+# The hand estimate's transfers to v(rfout) and the unit source that drives each
+TRANSFERS = [("source_gain", "vport1"), ("rg_impedance", "irg"), ("rs_impedance", "irs"), ("m1_impedance", "im1")]
 
 
 @dataclasses.dataclass
@@ -133,6 +135,15 @@ def floor_deck(runner, name, cells, rg, rs, m1):
     rs_nodes = [flat_node(cells, MATCH_PATH, node) for node in rs.nodes[:2]]
     m1_nodes = [flat_node(cells, CS_PATH, node) for node in (m1.nodes[0], m1.nodes[2])]
     m1_path = "@n." + ".".join([TOP[0], *CS_PATH, m1.name]) + ".nsg13_lv_nmos"
+
+    # Drive one source at a time for each transfer
+    transfers, before = [], None
+    for vector, source in TRANSFERS:
+        if before:
+            transfers += [f"alter {before} acmag=0", f"alter {source} acmag=1"]
+        transfers += [f"ac lin 1 {F0:g} {F0:g}", f"let {vector} = v(rfout)", f"print {vector}"]
+        before = source
+    transfers = "\n".join(transfers) + "\n"
     return runner.includes(f"{name}: output noise floor at 2.4 GHz", "bench/model.py") + f"""
 * KLU breaks .noise (thawstack-pa tool notes, ngspice): the sparse solver is chosen here.
 .options sparse
@@ -155,25 +166,7 @@ noise v(rfout) vport1 lin 1 {F0:g} {F0:g}
 setplot noise1
 let floor_noise = onoise_spectrum
 print floor_noise
-ac lin 1 {F0:g} {F0:g}
-let source_gain = v(rfout)
-print source_gain
-alter vport1 acmag=0
-alter irg acmag=1
-ac lin 1 {F0:g} {F0:g}
-let rg_impedance = v(rfout)
-print rg_impedance
-alter irg acmag=0
-alter irs acmag=1
-ac lin 1 {F0:g} {F0:g}
-let rs_impedance = v(rfout)
-print rs_impedance
-alter irs acmag=0
-alter im1 acmag=1
-ac lin 1 {F0:g} {F0:g}
-let m1_impedance = v(rfout)
-print m1_impedance
-.endc
+{transfers}.endc
 .end
 """
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -171,3 +172,18 @@ def printed(log, name):
         return complex(float(real), float(imag[0])) if imag else float(real)
     except ValueError:
         raise BenchError(f"{name} = {found[0]} is not a number") from None
+
+
+def print_figures(figures):
+    """The bench's figures, one 'name = value' line each, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def serve(name, main, errors=()):
+    """Run a command bench's main; a known error prints 'NAME: error: ...' and exits 1."""
+    try:
+        main()
+    except (BenchError, rfmeas.MeasureError, OSError, *errors) as error:
+        print(f"{name}: error: {error}")
+        sys.exit(1)

@@ -9,7 +9,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import rfmeas  # noqa: E402
-from runner import F0, RAMP, T0, BenchError, Runner, stair, tau_bias  # noqa: E402
+from runner import F0, RAMP, T0, BenchError, Runner, serve, stair, tau_bias  # noqa: E402
 
 PERIODS = 10                    # DFT and drift windows
 SWEEP_DBM = [-35.0, -28.0, -22.0, -17.0, -13.0, -10.0] + [float(p) for p in range(-9, 4)]  # 1 dB steps -9 .. +3 dBm
@@ -103,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, rfmeas.MeasureError, OSError) as error:
-        print(f"stress: error: {error}")
-        sys.exit(1)
+    serve("stress", main)

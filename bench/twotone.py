@@ -12,7 +12,7 @@ sys.path.insert(0, str(HERE.parent / "model"))
 import amsweep  # noqa: E402
 import rfmeas  # noqa: E402
 import thawstack_model  # noqa: E402
-from runner import T0, BenchError, Runner, tau_bias  # noqa: E402
+from runner import T0, BenchError, Runner, print_figures, serve, tau_bias  # noqa: E402
 
 TONE_DBM = 0.0              # output power per tone (thawstack-pa specification)
 SPACING_HZ = 1e6
@@ -118,13 +118,8 @@ def main():
         "model_im3_dbc": modelled.im3_dbc,
         "im3_model_error_db": abs(modelled.im3_dbc - found["im3_dbc"]),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, rfmeas.MeasureError, thawstack_model.ModelError, OSError) as error:
-        print(f"twotone: error: {error}")
-        sys.exit(1)
+    serve("twotone", main, (thawstack_model.ModelError,))
