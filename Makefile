@@ -56,7 +56,7 @@ twotone: extract
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run build/signoff/thawstack --out doc
 
-# Known-answer tests of the measurement code and of the extraction's reduction.
+# Known-answer tests of the measurement code, the model, the datasheet generator and the extraction's reduction.
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -167,7 +167,7 @@ points (doc/datasheet.md, Runs not made, has the whole list).
 | `make layout` | draw the core leaves into build/layout/ (seconds) |
 | `make extract` | extract them and reduce the netlists the benches use (seconds) |
 | `make core` | the layout, its extraction, the leaf benches, and sparam, psweep, quiescent and vg2_rail on the extracted core at tt |
-| `make model` | fit the model at tt, 27 C and print its spectra and figures (about 6 minutes) |
+| `make model` | fit the model at tt, 27 C and print its spectra and figures (about 4 minutes a corner point in run M) |
 | `make twotone` | the transistors' two-tone at tt, 27 C beside the model's IM3 |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run signoff/thawstack.toml` in `build/signoff/thawstack` |
 | `make check` | the test command |
