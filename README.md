@@ -45,7 +45,11 @@ L and finger counts from those netlists; no GDS is committed. `layout/render.py`
 then joins each device's parallel fingers into one device and removes the nets that only capacitors
 touch. At tt, S21 on these netlists is within 0.012 dB of S21 on signoff's own extraction, one device
 a finger (doc/failures.md, F24). The benches run on these netlists (`build/layout/CELL.extracted.spice`),
-and signoff matches each against its schematic first.
+and signoff matches each against its schematic first. Magic writes its coupling capacitors in an
+order that changes from build to build. One of pa_bias's (VDD to MPS's gate, 1.195 pF) came out 1 in
+its sixth digit apart in two clean builds. Between the CI runs of commits 17ba207 and bbdfc33, the
+rows im3_0dbm, oip3 and twotone_im3_error_typ then moved by up to 0.0003 dB at four corner points,
+and every other figure of the table read the same.
 
 The benches are plain ngspice decks in `bench/`: sparam, psweep with its post script, quiescent,
 vg2_rail, and one short bench for each drawn leaf. stress, model and twotone are command benches
