@@ -28,42 +28,42 @@ class Device:
     params: dict
 
 
-def subcircuit_lines(netlist, cell):
-    """The instance lines of .subckt CELL in a netlist, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", netlist)
-    found = re.findall(rf"(?ims)^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends", joined)
-    if len(found) != 1:
-        raise BenchError(f"the netlist defines .subckt {cell} {len(found)} times, not once")
-    return [line.split() for line in found[0].splitlines() if line.strip() and line[0] not in "*."]
+def subcircuits(*texts):
+    """{cell: [(ports, instance lines), ...]}, one entry for each .subckt of the texts: lower case,
+    continuation lines joined, each instance line as its words."""
+    found = {}
+    for text in texts:
+        joined = re.sub(r"\n\+", " ", text.lower())
+        for head, body in re.findall(r"(?ms)^\.subckt\s+([^\n]*)\n(.*?)^\.ends", joined):
+            name, *ports = [word for word in head.split() if "=" not in word]
+            lines = [line.split() for line in body.splitlines() if line.strip() and line[0] not in "*."]
+            found.setdefault(name, []).append((ports, lines))
+    return found
 
 
-def device(netlist, cell, model, pins):
-    """The one instance of MODEL (a kit subcircuit with PINS nodes) in CELL."""
+def device(cells, cell, model, pins):
+    """The one instance of MODEL (a kit subcircuit with PINS nodes) in CELL, defined once."""
+    if len(cells.get(cell, [])) != 1:
+        raise BenchError(f"the netlist defines .subckt {cell} {len(cells.get(cell, []))} times, not once")
     found = []
-    for words in subcircuit_lines(netlist, cell):
+    for words in cells[cell][0][1]:
         plain = [word for word in words if "=" not in word]
-        if len(plain) == pins + 2 and plain[-1].lower() == model:
-            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            found.append(Device(cell, plain[0].lower(), [node.lower() for node in plain[1:-1]], model, params))
+        if len(plain) == pins + 2 and plain[-1] == model:
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            found.append(Device(cell, plain[0], plain[1:-1], model, params))
     if len(found) != 1:
         raise BenchError(f"{cell} holds {len(found)} instances of {model}, not one")
     return found[0]
 
 
-def definitions(*texts):
-    """{cell: (ports, {instance: (nodes, cell)})} of every .subckt in the texts, in lower case."""
-    cells = {}
-    for text in texts:
-        joined = re.sub(r"\n\+", " ", text.lower())
-        for head, body in re.findall(r"(?ms)^\.subckt\s+([^\n]*)\n(.*?)^\.ends", joined):
-            name, *ports = [word for word in head.split() if "=" not in word]
-            instances = {}
-            for line in body.splitlines():
-                words = [word for word in line.split() if "=" not in word]
-                if words and words[0].startswith("x"):
-                    instances[words[0]] = (words[1:-1], words[-1])
-            cells[name] = (ports, instances)
-    return cells
+def hierarchy(cells):
+    """{cell: (ports, {instance: (nodes, cell)})} from the last definition of each cell."""
+    tree = {}
+    for name, definitions in cells.items():
+        ports, lines = definitions[-1]
+        words = [[word for word in line if "=" not in word] for line in lines]
+        tree[name] = (ports, {line[0]: (line[1:-1], line[-1]) for line in words if line and line[0].startswith("x")})
+    return tree
 
 
 # The bench's instance of the amplifier: xpa rfin rfout vdd 0 iref thawstack_pa
@@ -182,12 +182,13 @@ def output_floor(runner, netlist):
     """The simulated output noise floor beside a hand estimate from the source, RS, RG and M1 (design review R10)."""
     if re.search(r"(?im)^\s*\.options?\b[^\n]*\bklu\b", runner.header.read_text() + netlist):
         raise BenchError("the header or netlist turns KLU on, which breaks .noise")
-    rg = device(netlist, "pa_cs_lv", "rppd", 3)
-    m1 = device(netlist, "pa_cs_lv", "sg13_lv_nmos", 4)
-    rs = device(netlist, "pa_match_in", "rsil", 3)
+    parsed = subcircuits(runner.amplifier.read_text(), (runner.amplifier.parent / "pa_core.spice").read_text(), netlist)
+    rg = device(parsed, "pa_cs_lv", "rppd", 3)
+    m1 = device(parsed, "pa_cs_lv", "sg13_lv_nmos", 4)
+    rs = device(parsed, "pa_match_in", "rsil", 3)
     if "x" not in m1.nodes[:3:2]:
         raise BenchError(f"pa_cs_lv's {m1.name} has no terminal on X ({m1.nodes})")
-    cells = definitions(runner.amplifier.read_text(), (runner.amplifier.parent / "pa_core.spice").read_text(), netlist)
+    cells = hierarchy(parsed)
 
     # Check the resistors make noise
     rg_ohm = check_resistor(runner, "noise_rg", rg)

@@ -25,6 +25,7 @@ LEVEL_TOLERANCE_DB = 0.25   # the transistors' tone power against the asked one
 LEVEL_TRIES = 3
 SAMPLES = 2 ** 18           # evenly resampled record for the FFT: 262 GS/s, about 109 points a carrier period
 SPAN_BINS = 11              # spectrum written from 11 MHz below to 11 MHz above the tones
+LOWER_BIN = int(round(LOWER_HZ * RECORD_S))   # the lower tone's bin of the 1 us record
 
 
 def deck(runner, name, pin_tone_dbm, start, tstop):
@@ -43,25 +44,23 @@ def spectrum(time, value, start):
     if grid[-1] > time[-1]:
         raise BenchError("the record runs past the end of the transient")
     bins = np.fft.rfft(np.interp(grid, time, value)) * 2 / SAMPLES
-    lowest = int(round(LOWER_HZ * RECORD_S))
-    return {k: abs(bins[k]) for k in range(lowest - SPAN_BINS, lowest + SPAN_BINS + 2)}
+    return {k: abs(bins[k]) for k in range(LOWER_BIN - SPAN_BINS, LOWER_BIN + SPAN_BINS + 2)}
 
 
-def measure(runner, name, pin_tone_dbm, hold):
+def measure(runner, name, pin_tone_dbm, tau):
     """One transistor two-tone run: tone and product powers into the load."""
-    start = EDGE_S + SETTLE_TAUS * hold / 7
+    start = EDGE_S + SETTLE_TAUS * tau
     tstop = start + RECORD_S + 2 * T0
     deck(runner, name, pin_tone_dbm, start, tstop)
     print(f"# {name}: {pin_tone_dbm:.3f} dBm available per tone, {tstop * 1e6:.3f} us of transient")
     wave = runner.run(name, ["v(emf)", "v(rfout)"], tstop)
     emf = spectrum(wave["time"], wave["v(emf)"], start)
     out = spectrum(wave["time"], wave["v(rfout)"], start)
-    lowest = int(round(LOWER_HZ * RECORD_S))
-    source = [float(rfmeas.available_power_dbm(emf[k])) for k in (lowest, lowest + 1)]
+    source = [float(rfmeas.available_power_dbm(emf[k])) for k in (LOWER_BIN, LOWER_BIN + 1)]
     if max(abs(level - pin_tone_dbm) for level in source) > 0.05:
         raise BenchError(f"{name}: the source delivers {source} dBm per tone, not {pin_tone_dbm:.3f} dBm")
-    power = {k - lowest: float(rfmeas.load_power_dbm(max(amplitude, 1e-12))) for k, amplitude in out.items()}
-    tone = 10 * np.log10((10 ** (power[0] / 10) + 10 ** (power[1] / 10)) / 2)
+    power = {k - LOWER_BIN: float(rfmeas.load_power_dbm(max(amplitude, 1e-12))) for k, amplitude in out.items()}
+    tone = float(rfmeas.dbm(np.mean(rfmeas.watts([power[0], power[1]]))))
     result = {
         "pout_tone_dbm": tone,
         "im3_dbc": max(power[-1], power[2]) - tone,
@@ -95,7 +94,7 @@ def main():
     # Run the transistors at the model's level, then correct it
     pin = model.two_tone(TONE_DBM, SPACING_HZ).pin_tone_dbm
     for attempt in range(1, LEVEL_TRIES + 1):
-        found = measure(runner, f"twotone_{attempt}", pin, hold)
+        found = measure(runner, f"twotone_{attempt}", pin, tau_bias())
         error = found["pout_tone_dbm"] - TONE_DBM
         if abs(error) <= LEVEL_TOLERANCE_DB:
             break

@@ -973,15 +973,20 @@ def row_with(lines, figure):
     return max(choices, key=lambda line: line["count"])
 
 
+def typical_and_worst(run, bench, figure, folders, corners, lines):
+    """The bench's typical point, and the point where the row of FIGURE is worst if that is another."""
+    worst = row_with(lines, figure)["worst_point"]
+    typical = folders[bench][typical_folder(run, bench, folders, corners)]
+    return [typical] + ([worst] if folder_of(worst) != folder_of(typical) else [])
+
+
 def make_plots(run, out, folders, config, lines, transistors, root, out_final):
     corners, plots = config["corners"], []
     where = {name: label(point, corners) for bench in folders.values() for name, point in bench.items()}
 
     # Plot the S-parameters
     if "sparam" in folders:
-        line = row_with(lines, "sparam.s21_db")
-        typical = folders["sparam"][typical_folder(run, "sparam", folders, corners)]
-        points = [typical] + ([line["worst_point"]] if folder_of(line["worst_point"]) != folder_of(typical) else [])
+        points = typical_and_worst(run, "sparam", "sparam.s21_db", folders, corners, lines)
         plot_sparam(run, out, points, corners)
         names = " and ".join(label(point, corners) for point in points)
         plots.append(("S-parameters", "datasheet_sparam.png",
@@ -992,9 +997,7 @@ def make_plots(run, out, folders, config, lines, transistors, root, out_final):
 
     # Plot the power sweep
     if "psweep" in folders:
-        line = row_with(lines, "psweep.op1db_dbm")
-        typical = folders["psweep"][typical_folder(run, "psweep", folders, corners)]
-        points = [typical] + ([line["worst_point"]] if folder_of(line["worst_point"]) != folder_of(typical) else [])
+        points = typical_and_worst(run, "psweep", "psweep.op1db_dbm", folders, corners, lines)
         plot_power(run, out, points, corners)
         names = " and ".join(label(point, corners) for point in points)
         plots.append(("Gain, output power and PAE", "datasheet_power.png",
