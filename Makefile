@@ -24,7 +24,7 @@ help:
 	@echo "make model     fit the behavioural model at tt, 27 C and print its spectra and figures"
 	@echo "make twotone   the transistors' two-tone at tt, 27 C beside the model's IM3"
 	@echo "make datasheet doc/datasheet.md and its plots from the last signoff run of $(CONFIG)"
-	@echo "make check     the test command: netlist rebuild, known-answer tests, layout and signoff run"
+	@echo "make check     the test command: netlist rebuild, layout and extraction, known-answer tests, signoff run"
 
 # The main job: small-signal and single-tone power sweep at the typical corner (extracted core).
 typ: extract
@@ -56,7 +56,8 @@ twotone: extract
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run build/signoff/thawstack --out doc
 
-# Known-answer tests of the measurement code, the model, the datasheet generator and the extraction's reduction.
+# Known-answer tests of the measurement code, the model, the datasheet generator and the extraction's
+# reduction, and M2's device count in the extraction (needs make extract first: without it that test fails).
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -65,9 +66,11 @@ lock:
 
 # The test command (README): the committed netlists equal a rebuild, the known-answer tests pass,
 # and every configuration's sign-off run ends SIGNOFF PASS or OPEN (what is open stands in signoff/pending).
+# The extraction comes first: a test counts M2's devices in it (tests/test_extracted_devices.py).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist-check test extract
+check: netlist-check extract
+	$(MAKE) --no-print-directory test
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "check: signoff run $$config"; signoff run $$config || rc=1; \
 	done; exit $$rc

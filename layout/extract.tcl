@@ -1,8 +1,8 @@
 # thawstack-pa core extraction
 
-# Settings: CORE_OUT moves the folder of GDS in and netlists out
+# Settings: CORE_OUT moves the folder of GDS in and netlists out, CORE_CELLS names the cells
 set out_dir [file normalize [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/layout"}]]
-set leaves  {pa_cs_lv pa_cg_hv pa_bias}
+set cells   [expr {[info exists env(CORE_CELLS)] ? $env(CORE_CELLS) : "pa_cs_lv pa_cg_hv pa_bias"}]
 
 crashbackups stop
 drc off
@@ -10,17 +10,18 @@ drc off
 # Keep the .ext files out of the project root
 cd $out_dir
 
-# Extract each leaf flat, capacitance only
-# Parallel fingers stay apart here; layout/reduce_netlist.py joins them afterwards.
-foreach leaf $leaves {
-    set gds [file join $out_dir $leaf.gds]
+# Extract each cell hierarchically, capacitance only
+# Each generator cell becomes a .subckt, so every finger keeps the instance that drew it;
+# layout/reduce_netlist.py flattens them and joins each instance's fingers afterwards.
+foreach cell $cells {
+    set gds [file join $out_dir $cell.gds]
     if {![file exists $gds]} {
         puts "extract: no $gds"
         exit 1
     }
-    puts "extract: $leaf from $gds"
+    puts "extract: $cell from $gds"
     gds read $gds
-    load $leaf
+    load $cell
     select top cell
     expand
     extract do local
@@ -28,11 +29,11 @@ foreach leaf $leaves {
     extract do aliases
     extract all
     ext2spice lvs
-    ext2spice hierarchy off
+    ext2spice hierarchy on
     ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice merge none
-    ext2spice -o $leaf.magic.spice
-    puts "extract: wrote [file join $out_dir $leaf.magic.spice]"
+    ext2spice -o $cell.magic.spice
+    puts "extract: wrote [file join $out_dir $cell.magic.spice]"
 }
 quit -noprompt

@@ -1,9 +1,14 @@
 """thawstack-pa extraction reduction
 
 Magic writes each MOS finger as a device, about 670 in the core, and a transient then takes
-twenty times the schematic's. Without resistance the fingers of a device share all four nets,
-so each set becomes one device with m = count and the mean diffusion areas and perimeters,
-which keeps the junction totals.
+twenty times the schematic's. layout/extract.tcl has Magic write each generator cell as a
+.subckt, so every finger keeps the drawn instance it belongs to. This script flattens that
+hierarchy and joins the fingers of each drawn instance that share all four nets into one device:
+w summed, ng = the finger count, the diffusion areas and perimeters summed, m = 1. That is how
+the schematic writes it (w=300u ng=30), and the kit's MOS wrapper passes given areas to the model
+as the device's totals. Separate instances stay separate devices, so the hv model's gate resistance
+and substrate network are counted once an instance, as on the schematic (design review R26).
+Fingers of one instance on other nets (dummies) become a device of their own.
 
 Magic also names each resistor body as a net that holds only capacitance; ngspice finds no DC
 path there and needs its transient fallback for the operating point. Such a net is removed by
@@ -50,50 +55,121 @@ def clean_net(name):
     return name.replace("/", "_")
 
 
-def instance_nets(words):
-    """Return the nets of a subcircuit call."""
+def call_parts(words):
+    """Split a subcircuit call into its nets, its model and its parameters."""
     model = next((i for i, word in enumerate(words) if "=" in word), len(words)) - 1
-    return [clean_net(net) for net in words[1:model]], words[model:]
+    return words[1:model], words[model], words[model + 1:]
 
 
-def read(text):
-    """Split a flat subcircuit into its header, MOS fingers, capacitors and other lines."""
-    header, fingers, capacitors, others, ends = [], [], [], [], []
-    ports = None
+def read_cells(text):
+    """Split Magic's netlist into its header and its .subckt definitions."""
+    header, cells, order = [], {}, []
+    current = None
     for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
         first = words[0].lower()
         if first == ".subckt":
-            ports = [clean_net(net) for net in words[2:]]
-            header.append(line)
+            if current is not None:
+                raise ValueError(f"reduce: .subckt {words[1]} inside .subckt {current}")
+            current = words[1]
+            cells[current] = {"ports": [word for word in words[2:] if "=" not in word], "body": []}
+            order.append(current)
         elif first.startswith(".ends"):
-            ends.append(line)
-        elif first[0] == "*" or ports is None:
-            header.append(line)
-        elif first[0] == "c":
-            capacitors.append((clean_net(words[1]), clean_net(words[2]), value_of(words[3])))
-        elif first[0] == "x" and len(words) > 5 and words[5] in MOS_MODELS:
-            fingers.append(words)
-        elif first[0] == "x":
-            nets, rest = instance_nets(words)
-            others.append((words[0], nets, rest))
+            if current is None:
+                raise ValueError("reduce: .ends without .subckt")
+            current = None
+        elif first[0] == "*":
+            if current is None and not cells:
+                header.append(line)
+        elif current is None:
+            if first == ".end":
+                continue
+            raise ValueError(f"reduce: a line outside any .subckt: {line}")
         else:
-            raise ValueError(f"reduce: an element it does not know: {line}")
-    if ports is None or not ends:
+            cells[current]["body"].append(words)
+    if current is not None or not cells:
         raise ValueError("reduce: no whole .subckt")
-    return header, ports, fingers, capacitors, others, ends
+    return header, cells, order
+
+
+def top_cell(cells, order):
+    """Find the one cell that no other cell calls."""
+    called = set()
+    for cell in cells.values():
+        for words in cell["body"]:
+            if words[0][0].lower() == "x":
+                called.add(call_parts(words)[1])
+    tops = [name for name in order if name not in called]
+    if len(tops) != 1:
+        raise ValueError(f"reduce: {len(tops)} top cells ({' '.join(tops)}), want one")
+    return tops[0]
+
+
+def instance_id(name):
+    """Give the layout's instance name (ext2spice adds an X)."""
+    return name[1:] if name[:1].lower() == "x" else name
+
+
+def flatten(cells, name, nets, path, found):
+    """Walk a cell's body with its ports on the given nets; collect its elements."""
+    cell = cells[name]
+    if len(nets) != len(cell["ports"]):
+        raise ValueError(f"reduce: {name} called with {len(nets)} nets for {len(cell['ports'])} ports")
+    mapping = dict(zip(cell["ports"], nets))
+
+    # Name an inner net by its instance path
+    def net_of(local):
+        if local not in mapping:
+            mapping[local] = clean_net("/".join(path + (local,)))
+        return mapping[local]
+
+    for words in cell["body"]:
+        first = words[0].lower()
+        if first[0] == "c":
+            found["capacitors"].append((net_of(words[1]), net_of(words[2]), value_of(words[3])))
+        elif first[0] == "x":
+            local_nets, model, parameters = call_parts(words)
+            outer = [net_of(net) for net in local_nets]
+            if model in cells:
+                flatten(cells, model, outer, path + (instance_id(words[0]),), found)
+            elif model in MOS_MODELS:
+                found["fingers"].append((path, outer, model, parameters))
+            else:
+                found["others"].append(("_".join(path + (words[0],)), outer, [model] + parameters))
+        else:
+            raise ValueError(f"reduce: an element it does not know: {' '.join(words)}")
+
+
+def read(text):
+    """Flatten Magic's netlist into its header, ports, MOS fingers, capacitors and other devices."""
+    header, cells, order = read_cells(text)
+    top = top_cell(cells, order)
+    ports = [clean_net(net) for net in cells[top]["ports"]]
+    found = {"fingers": [], "capacitors": [], "others": []}
+    flatten(cells, top, ports, (), found)
+    others = []
+    for name, nets, rest in found["others"]:
+        others.append((name if name[0].lower() == "x" else "X" + name, nets, rest))
+    return header, top, ports, found["fingers"], found["capacitors"], others
+
+
+def device_name(path, index):
+    """Name a device after the instance that drew it."""
+    if not path:
+        return f"XM{index}"
+    name = "_".join(path)
+    return name if name[0].lower() == "x" else "X" + name
 
 
 def merge_fingers(fingers):
-    """Join parallel fingers; return the devices and their nets."""
+    """Join each drawn instance's fingers that share their nets; return the devices and their nets."""
     groups = {}
-    for words in fingers:
-        drain, gate, source, bulk = (clean_net(net) for net in words[1:5])
-        model = words[5]
+    for path, nets, model, words in fingers:
+        drain, gate, source, bulk = nets
         parameters = {}
-        for word in words[6:]:
+        for word in words:
             key, _, value = word.partition("=")
             parameters[key.lower()] = value
 
@@ -107,24 +183,41 @@ def merge_fingers(fingers):
             drain, source = source, drain
             parameters = {SIDE_PARAMETERS.get(key, key): value for key, value in parameters.items()}
 
-        # Add it to its parallel copies
+        # Refuse a finger that is a multifinger device already
+        if value_of(parameters.pop("ng", "1")) != 1:
+            raise ValueError(f"reduce: a finger with ng > 1 in {'/'.join(path) or 'the top cell'}")
+
+        # Add it to its instance's set on these nets
         count = int(round(value_of(parameters.pop("m", "1"))))
+        width = value_of(parameters.pop("w"))
         sides = {key: value_of(parameters.pop(key, "0")) * count for key in SIDE_PARAMETERS}
-        key = (model, drain, gate, source, bulk, tuple(sorted(parameters.items())))
+        key = (path, model, drain, gate, source, bulk, round(width * 1e12), tuple(sorted(parameters.items())))
         group = groups.setdefault(key, {"count": 0, "sides": dict.fromkeys(SIDE_PARAMETERS, 0.0)})
         group["count"] += count
         for side, total in sides.items():
             group["sides"][side] += total
 
-    # Write one device a set
+    # Name an instance's largest working set after it, the others after it with a number
+    def rank(item):
+        (path, _, drain, gate, source, _, _, _), group = item
+        return path, drain == gate == source, -group["count"]
+
+    ordered = sorted(groups.items(), key=rank)
+    used = defaultdict(int)
     devices = []
-    for index, (key, group) in enumerate(groups.items()):
-        model, drain, gate, source, bulk, parameters = key
-        means = " ".join(f"{side}={group['sides'][side] / group['count']:.6g}"
-                         for side in ("ad", "pd", "as", "ps"))
-        others = " ".join(f"{name}={value}" for name, value in parameters)
-        devices.append((f"XM{index} {drain} {gate} {source} {bulk} {model} {means} {others} "
-                        f"m={group['count']}", {drain, gate, source, bulk}))
+    for index, (key, group) in enumerate(ordered):
+        path, model, drain, gate, source, bulk, width, parameters = key
+        name = device_name(path, index)
+        used[name] += 1
+        if used[name] > 1:
+            name = f"{name}_{used[name]}"
+
+        # Write one device a set
+        total_width = width * 1e-12 * group["count"]
+        sides = " ".join(f"{side}={group['sides'][side]:.6g}" for side in ("ad", "pd", "as", "ps"))
+        others = " ".join(f"{key}={value}" for key, value in parameters)
+        devices.append((f"{name} {drain} {gate} {source} {bulk} {model} w={total_width * 1e6:.6g}u "
+                        f"ng={group['count']} {sides} {others} m=1", {drain, gate, source, bulk}))
     return devices
 
 
@@ -161,7 +254,7 @@ def plural(count, noun):
 
 def reduce(text):
     """Return the reduced netlist and a line that counts what was done."""
-    header, ports, fingers, capacitors, others, ends = read(text)
+    header, top, ports, fingers, capacitors, others = read(text)
     devices = merge_fingers(fingers)
 
     # Keep the nets that a device or a port touches
@@ -172,16 +265,25 @@ def reduce(text):
         kept_nets.update(nets)
     between, removed = remove_capacitive_nets(capacitors, kept_nets)
 
+    # Refuse a capacitance that the hierarchy's corrections left negative
+    negative = {tuple(sorted(pair)): value for pair, value in between.items() if value < -1e-18}
+    if negative:
+        pair, value = next(iter(negative.items()))
+        raise ValueError(f"reduce: {len(negative)} negative capacitances after flattening, "
+                         f"{pair[0]} to {pair[1]} {value:.4g} F")
+
     lines = list(header)
+    lines.append(f".subckt {top} {' '.join(ports)}")
     lines += [" ".join([name] + nets + rest) for name, nets, rest in others]
     lines += [line for line, _ in devices]
     for index, pair in enumerate(sorted(between, key=sorted)):
         first, second = sorted(pair)
-        lines.append(f"C{index} {first} {second} {between[pair]:.6g}")
-    lines += ends
-    summary = (f"{len(fingers)} MOS fingers into {plural(len(devices), 'device')}, "
+        lines.append(f"C{index} {first} {second} {max(between[pair], 0.0):.6g}")
+    lines.append(".ends")
+    finger_count = sum(1 for _ in fingers)
+    summary = (f"{finger_count} MOS fingers into {plural(len(devices), 'device')}, "
                f"{plural(removed, 'capacitor-only net')} removed")
-    return "\n".join(lines) + "\n", summary, len(fingers)
+    return "\n".join(lines) + "\n", summary, finger_count
 
 
 def main():

@@ -41,10 +41,13 @@ netlists, checked and extracted in CI, and every row of the amplifier is signed 
 `make netlist` netlists the leaf schematics to `netlist/*.spice`; these are generated files, committed.
 `make layout` draws the three core leaves into `build/layout/` with `layout/core.tcl`, which reads W,
 L and finger counts from those netlists; no GDS is committed. `layout/render.py` makes the picture.
-`make extract` extracts them with Magic (`layout/extract.tcl`, capacitance only). `layout/reduce_netlist.py`
-then joins each device's parallel fingers into one device and removes the nets that only capacitors
-touch. At tt, S21 on these netlists is within 0.012 dB of S21 on signoff's own extraction, one device
-a finger (doc/failures.md, F24). The benches run on these netlists (`build/layout/CELL.extracted.spice`),
+`make extract` extracts them with Magic (`layout/extract.tcl`, capacitance only), each generator cell
+as a subcircuit. `layout/reduce_netlist.py` then flattens them, joins the fingers of each drawn instance
+into one device as the schematic writes it (w summed, ng = its fingers, diffusion summed), and removes
+the nets that only capacitors touch. So M2 stays ten devices, each with the hv model's own gate
+resistance and substrate network (design review R26). The kit's lv cards divide the outer fringe
+capacitance by ng: a netlist of one device a finger, such as signoff's own extraction, counts it once
+a finger, 0.28 pF more at M1's gate than the schematic's device. The benches run on these netlists (`build/layout/CELL.extracted.spice`),
 and signoff matches each against its schematic first. Magic writes its coupling capacitors in an
 order that changes from build to build. One of pa_bias's (VDD to MPS's gate, 1.195 pF) came out 1 in
 its sixth digit apart in two clean builds. Between the CI runs of commits 17ba207 and bbdfc33, the
