@@ -2,7 +2,7 @@
 
 # Settings: CORE_OUT moves the folder of GDS in and netlists out
 set out_dir [file normalize [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/layout"}]]
-set leaves  {pa_cs_lv pa_cg_hv pa_bias}
+set leaves  {pa_cs_lv pa_cg_hv pa_bias pa_core}
 
 crashbackups stop
 drc off

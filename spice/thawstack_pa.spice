@@ -1,17 +1,22 @@
 * thawstack_pa: the whole amplifier. Hand-written top level.
-* Ports: RFIN RFOUT VDD VSS IREF; param lscale scales L_gnd and L_c (design review R4).
-* Internal nets probed by the benches: g x d vg2 vb vr vssi (core ground, core side of L_gnd), vssc.
-* coil_q10 (spice/coil_q10.spice) is a cell of the configuration, supplied with the leaves.
-* The matches sit on chip beside the core and return to the on-chip ground VSSI, as the core does;
-* only L_gnd joins it to the bench ground VSS.
-.include spice/pa_core.spice
+* Ports: RFIN RFOUT VDD VSS IREF; param lscale scales L_gnd, L_vdd and the drawn straps' inductance
+* (design review R4, R25). Internal nets probed by the benches: g x d vg2 vb vr vssi (core ground at
+* M1's sources, core side of the core ground strap), vssc.
+* pa_core (the drawn core: pa_cs_lv, pa_cg_hv, pa_bias) and coil_q10 are cells of the configuration.
+* The matches sit on chip beside the core and return to the core ground VSSI, as the core does.
+.include spice/pa_core_straps.spice
 .subckt thawstack_pa RFIN RFOUT VDD VSS IREF lscale=1
 XMI RFIN G VSSI pa_match_in
-XCORE G VB X D VG2 VR VSSI VSSC pa_core
-XBIAS IREF VB VR VDD VSSI pa_bias
-XMO D RFOUT VDD VSSI pa_match_out
-* L_gnd: the core's ground return (bond wires and package), 0.2 nH, kept after extraction
-LGND VSSI VSS {0.2n*lscale}
-* L_c: the on-chip strap from the VG2 cap's return to the core ground, 0.05 nH, kept after extraction
-LC VSSC VSSI {0.05n*lscale}
+XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI pa_core
+XMO DO RFOUT VDDI VSSI pa_match_out
+* D strap, M2's drains to the choke's pin (drawn geometry, spice/pa_core_straps.spice)
+LD D DO {l_drain*lscale}
+* CG's return strap to the core ground (drawn geometry)
+LC VSSC VSSI {l_cg_return*lscale}
+* Core ground strap, M1's sources to where the ground bonds land (drawn geometry)
+LCG VSSI VSSB {l_core_ground*lscale}
+* L_gnd: ground bonds and package, 0.2 nH (the surroundings, not a lever)
+LGND VSSB VSS {0.2n*lscale}
+* L_vdd: one supply bond and the package, 0.5 nH (the surroundings, not a lever)
+LVDD VDD VDDI {0.5n*lscale}
 .ends thawstack_pa
