@@ -69,7 +69,7 @@ lock:
 # The extraction comes first: a test counts M2's devices in it (tests/test_extracted_devices.py).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist-check extract
+check: netlist-check straps-check extract
 	$(MAKE) --no-print-directory test
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "check: signoff run $$config"; signoff run $$config || rc=1; \

@@ -13,8 +13,7 @@ R0 = 50.0
 GAMMA = 2.0 / 3.0         # M1's channel-noise factor: the long-channel value in saturation
 RESISTOR_TOLERANCE_DB = 0.5
 CHECK_FREQUENCY = 1e6     # a lone resistor's noise, far below its parasitic poles
-CS_PATH = ["xcore", "xcs"]  # pa_cs_lv inside thawstack_pa
-MATCH_PATH = ["xmi"]        # pa_match_in
+MATCH_PATH = ["xmi"]        # pa_match_in inside thawstack_pa
 # The hand estimate's transfers to v(rfout) and the unit source that drives each
 TRANSFERS = [("source_gain", "vport1"), ("rg_impedance", "irg"), ("rs_impedance", "irs"), ("m1_impedance", "im1")]
 
@@ -26,6 +25,7 @@ class Device:
     nodes: list
     model: str
     params: dict
+    path: list = dataclasses.field(default_factory=list)
 
 
 def subcircuits(*texts):
@@ -41,29 +41,64 @@ def subcircuits(*texts):
     return found
 
 
-def device(cells, cell, model, pins):
-    """The one instance of MODEL (a kit subcircuit with PINS nodes) in CELL, defined once."""
-    if len(cells.get(cell, [])) != 1:
-        raise BenchError(f"the netlist defines .subckt {cell} {len(cells.get(cell, []))} times, not once")
-    found = []
-    for words in cells[cell][0][1]:
-        plain = [word for word in words if "=" not in word]
-        if len(plain) == pins + 2 and plain[-1] == model:
-            params = dict(word.split("=", 1) for word in words if "=" in word)
-            found.append(Device(cell, plain[0], plain[1:-1], model, params))
-    if len(found) != 1:
-        raise BenchError(f"{cell} holds {len(found)} instances of {model}, not one")
-    return found[0]
-
-
 def hierarchy(cells):
-    """{cell: (ports, {instance: (nodes, cell)})} from the last definition of each cell."""
+    """{cell: (ports, {instance: (nodes, cell, params)})} from the last definition of each cell."""
     tree = {}
     for name, definitions in cells.items():
         ports, lines = definitions[-1]
-        words = [[word for word in line if "=" not in word] for line in lines]
-        tree[name] = (ports, {line[0]: (line[1:-1], line[-1]) for line in words if line and line[0].startswith("x")})
+        instances = {}
+        for line in lines:
+            plain = [word for word in line if "=" not in word]
+            if plain and plain[0].startswith("x"):
+                params = dict(word.split("=", 1) for word in line if "=" in word)
+                instances[plain[0]] = (plain[1:-1], plain[-1], params)
+        tree[name] = (ports, instances)
     return tree
+
+
+def kit_devices(cells):
+    """Every kit device below the amplifier, whatever the hierarchy: the schematic's leaves or the
+    drawn core's flat extraction."""
+    found = []
+
+    def visit(cell, path):
+        for instance, (nodes, child, params) in cells[cell][1].items():
+            if child in cells:
+                visit(child, path + [instance])
+            else:
+                found.append(Device(cell, instance, nodes, child, params, path))
+
+    if TOP[2] not in cells:
+        raise BenchError(f"no .subckt {TOP[2]} in the netlists")
+    visit(TOP[2], [])
+    return found
+
+
+def flat_nodes(cells, device):
+    return [flat_node(cells, device.path, node) for node in device.nodes]
+
+
+def one(devices, what):
+    if len(devices) != 1:
+        raise BenchError(f"the amplifier holds {len(devices)} {what}, not one")
+    return devices[0]
+
+
+def noise_devices(cells):
+    """RG, RS and M1's units, found by their nets: RG joins G and VB, M1's gate is G and one side X."""
+    gate, bias, drain = (flat_node(cells, [], node) for node in ("g", "vb", "x"))
+    devices = kit_devices(cells)
+    rg = one([d for d in devices if d.model == "rppd" and set(flat_nodes(cells, d)[:2]) == {gate, bias}],
+             "rppd between G and VB")
+    rs = one([d for d in devices if d.model == "rsil" and d.path == MATCH_PATH], "rsil in pa_match_in")
+    units = [d for d in devices if d.model == "sg13_lv_nmos" and flat_nodes(cells, d)[1] == gate
+             and drain in flat_nodes(cells, d)[0:3:2]]
+    if not units:
+        raise BenchError("no sg13_lv_nmos with its gate on G and a side on X: M1 is not found")
+    sides = {tuple(sorted(flat_nodes(cells, d)[0:3:2])) for d in units}
+    if len(sides) != 1:
+        raise BenchError(f"M1's units do not share their drain and source nets: {sorted(sides)}")
+    return rg, rs, units
 
 
 # The bench's instance of the amplifier: xpa rfin rfout vdd 0 iref thawstack_pa
@@ -77,7 +112,7 @@ def flat_node(cells, path, node):
         parent = levels[-1][2]
         if parent not in cells or instance not in cells[parent][1]:
             raise BenchError(f"no instance {instance} in {parent}")
-        nodes, cell = cells[parent][1][instance]
+        nodes, cell, _ = cells[parent][1][instance]
         levels.append((instance, nodes, cell))
     for depth in range(len(levels) - 1, -1, -1):
         name, nodes, cell = levels[depth]
@@ -128,13 +163,14 @@ def check_resistor(runner, name, resistor):
     return resistance
 
 
-def floor_deck(runner, name, cells, rg, rs, m1):
+def floor_deck(runner, name, cells, rg, rs, units):
     """.noise of the amplifier with KLU off, and the .ac transfers that the hand estimate needs."""
-    # Inject a unit current across each noise source: RG, RS and M1's channel.
-    rg_nodes = [flat_node(cells, CS_PATH, node) for node in rg.nodes[:2]]
-    rs_nodes = [flat_node(cells, MATCH_PATH, node) for node in rs.nodes[:2]]
-    m1_nodes = [flat_node(cells, CS_PATH, node) for node in (m1.nodes[0], m1.nodes[2])]
-    m1_path = "@n." + ".".join([TOP[0], *CS_PATH, m1.name]) + ".nsg13_lv_nmos"
+    # Inject a unit current across each noise source: RG, RS and M1's channel (its units in parallel).
+    rg_nodes = flat_nodes(cells, rg)[:2]
+    rs_nodes = flat_nodes(cells, rs)[:2]
+    m1_nodes = flat_nodes(cells, units[0])[0:3:2]
+    m1_gm = " + ".join("@n." + ".".join([TOP[0], *unit.path, unit.name]) + ".nsg13_lv_nmos[gm]" for unit in units)
+    m1_ids = " + ".join("@n." + ".".join([TOP[0], *unit.path, unit.name]) + ".nsg13_lv_nmos[ids]" for unit in units)
 
     # Drive one source at a time for each transfer
     transfers, before = [], None
@@ -159,8 +195,8 @@ irs {rs_nodes[0]} {rs_nodes[1]} dc 0 ac 0
 im1 {m1_nodes[0]} {m1_nodes[1]} dc 0 ac 0
 .control
 op
-let m1_gm = {m1_path}[gm]
-let m1_id = {m1_path}[ids]
+let m1_gm = {m1_gm}
+let m1_id = {m1_ids}
 print m1_gm m1_id
 noise v(rfout) vport1 lin 1 {F0:g} {F0:g}
 setplot noise1
@@ -182,20 +218,17 @@ def output_floor(runner, netlist):
     """The simulated output noise floor beside a hand estimate from the source, RS, RG and M1 (design review R10)."""
     if re.search(r"(?im)^\s*\.options?\b[^\n]*\bklu\b", runner.header.read_text() + netlist):
         raise BenchError("the header or netlist turns KLU on, which breaks .noise")
-    parsed = subcircuits(runner.amplifier.read_text(), (runner.amplifier.parent / "pa_core.spice").read_text(), netlist)
-    rg = device(parsed, "pa_cs_lv", "rppd", 3)
-    m1 = device(parsed, "pa_cs_lv", "sg13_lv_nmos", 4)
-    rs = device(parsed, "pa_match_in", "rsil", 3)
-    if "x" not in m1.nodes[:3:2]:
-        raise BenchError(f"pa_cs_lv's {m1.name} has no terminal on X ({m1.nodes})")
-    cells = hierarchy(parsed)
+    cells = hierarchy(subcircuits(runner.amplifier.read_text(), netlist))
+    rg, rs, units = noise_devices(cells)
+    print(f"# noise_floor: RG {rg.name} in {rg.cell}, RS {rs.name} in {rs.cell}, M1 as {len(units)} device lines in "
+          f"{units[0].cell}")
 
     # Check the resistors make noise
     rg_ohm = check_resistor(runner, "noise_rg", rg)
     rs_ohm = check_resistor(runner, "noise_rs", rs)
 
     # Simulate the floor and the transfers
-    runner.write("noise_floor", floor_deck(runner, "noise_floor", cells, rg, rs, m1))
+    runner.write("noise_floor", floor_deck(runner, "noise_floor", cells, rg, rs, units))
     log = runner.simulate("noise_floor")
     if "KLU" in log:
         raise BenchError("noise_floor.log shows KLU in use: the noise would be wrong")

@@ -945,6 +945,11 @@ proc draw_core {} {
             pin $port $index m4 $gx1 $plane_y1 $plane_x2 [expr {$plane_y1 + 1.0}]
         } elseif {$port eq $return_net} {
             pin $port $index m5 $px1 $gy1 $px2 $gy2
+        } elseif {$port eq $drain} {
+            # D's pin at the units' middle, so that the units feed it from both sides
+            lassign [core_strap $upper_leaf N,$inside($upper_leaf,$drain)] dx1 dy1 dx2 dy2
+            set middle [expr {($ux1 + $ux2) / 2.0}]
+            pin $port $index m3 [expr {$middle - 0.5}] $dy1 [expr {$middle + 0.5}] $dy2
         } else {
             set done 0
             foreach leaf [list $upper_leaf $lower_leaf] {
@@ -1064,17 +1069,20 @@ proc write_straps {drawn} {
     lappend lines "* l_core_ground: [bar_text {M1's source stubs, the core ground strap and its plane (its metal, slits left out) to the VSS pin on the south edge, across M1's row} {Metal2 to Metal4} $l $w $t4]"
     lappend lines [format ".param l_core_ground=%.4e" [bar $l $w $t4]]
 
-    # D: M2's drain stubs, then the D strap from the units' middle to the D pin at its west end
+    # D: M2's drain stubs, then the D strap, fed along its length, to the D pin at the units' middle
+    # Each half carries a current that its units feed evenly along it, a third of its bar's
+    # inductance (the energy of a linearly growing current); the two halves are in parallel.
     set t3 [dict get $thickness Metal3]
     lassign [unit_span $upper_units 0.0] ux1 ux2 uy1 uy2
     lassign [dict get $drawn drain_strap] dx1 dy1 dx2 dy2
     set l1 [expr {($dy1 + $dy2) / 2.0 - $uy2}]
     set w1 [expr {$ux2 - $ux1}]
-    set l2 [expr {($ux1 + $ux2) / 2.0 - $dx1}]
+    set l2 [expr {($ux2 - $ux1) / 2.0}]
     set w2 [expr {$dy2 - $dy1}]
     lappend lines "* l_drain: [bar_text {M2's drain stubs across the row} Metal2 $l1 $w1 $t2], in series with"
-    lappend lines "* [bar_text {the D strap from the units' middle to the D pin at its west end} Metal3 $l2 $w2 $t3]"
-    lappend lines [format ".param l_drain=%.4e" [expr {[bar $l1 $w1 $t2] + [bar $l2 $w2 $t3]}]]
+    lappend lines "* [bar_text {each half of the D strap, from the row's end to the D pin at its middle} Metal3 $l2 $w2 $t3],"
+    lappend lines "* fed evenly along its length (a third of it), the two halves in parallel (a half)"
+    lappend lines [format ".param l_drain=%.4e" [expr {[bar $l1 $w1 $t2] + [bar $l2 $w2 $t3] / 6.0}]]
 
     set handle [open $straps_file w]
     puts $handle [join $lines "\n"]

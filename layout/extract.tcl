@@ -10,9 +10,10 @@ drc off
 # Keep the .ext files out of the project root
 cd $out_dir
 
-# Extract each cell hierarchically, capacitance only
-# Each generator cell becomes a .subckt, so every finger keeps the instance that drew it;
-# layout/reduce_netlist.py flattens them and joins each instance's fingers afterwards.
+# Extract each cell, capacitance only; write it twice
+# Hierarchical, each generator cell a .subckt, so that every finger keeps the instance that drew
+# it; and flat, for the capacitances. Flattening the hierarchical netlist of the whole core left
+# VDD to VSS at -13 fF (74 fF flat): Magic's parent corrections do not add up across the leaves.
 foreach cell $cells {
     set gds [file join $out_dir $cell.gds]
     if {![file exists $gds]} {
@@ -35,5 +36,8 @@ foreach cell $cells {
     ext2spice merge none
     ext2spice -o $cell.magic.spice
     puts "extract: wrote [file join $out_dir $cell.magic.spice]"
+    ext2spice hierarchy off
+    ext2spice -o $cell.flat.spice
+    puts "extract: wrote [file join $out_dir $cell.flat.spice]"
 }
 quit -noprompt

@@ -8,13 +8,19 @@ w summed, ng = the finger count, the diffusion areas and perimeters summed, m = 
 the schematic writes it (w=300u ng=30), and the kit's MOS wrapper passes given areas to the model
 as the device's totals. Separate instances stay separate devices, so the hv model's gate resistance
 and substrate network are counted once an instance, as on the schematic (design review R26).
+Copies of one generator cell on the same nets are written as one device with m = the copies: the
+kit's MOS takes m as that many instances, each with its own gate resistance and substrate network.
 Fingers of one instance on other nets (dummies) become a device of their own.
 
 Magic also names each resistor body as a net that holds only capacitance; ngspice finds no DC
 path there and needs its transient fallback for the operating point. Such a net is removed by
 the star-mesh transform, which is exact for capacitors alone.
 
-    python3 layout/reduce_netlist.py build/layout/pa_cg_hv.magic.spice build/layout/pa_cg_hv.extracted.spice
+Magic's parent corrections do not always add up when the hierarchical netlist is flattened (the
+whole core's VDD to VSS came out negative), so the capacitances may come from the same layout's
+flat netlist, whose fingers must lie on the same nets.
+
+    python3 layout/reduce_netlist.py build/layout/pa_core.magic.spice build/layout/pa_core.flat.spice build/layout/pa_core.extracted.spice
 """
 
 import re
@@ -135,7 +141,7 @@ def flatten(cells, name, nets, path, found):
             if model in cells:
                 flatten(cells, model, outer, path + (instance_id(words[0]),), found)
             elif model in MOS_MODELS:
-                found["fingers"].append((path, outer, model, parameters))
+                found["fingers"].append((path, name, outer, model, parameters))
             else:
                 found["others"].append(("_".join(path + (words[0],)), outer, [model] + parameters))
         else:
@@ -166,7 +172,9 @@ def device_name(path, index):
 def merge_fingers(fingers):
     """Join each drawn instance's fingers that share their nets; return the devices and their nets."""
     groups = {}
-    for path, nets, model, words in fingers:
+    cells_of = {}
+    for path, cell, nets, model, words in fingers:
+        cells_of[path] = cell
         drain, gate, source, bulk = nets
         parameters = {}
         for word in words:
@@ -204,7 +212,7 @@ def merge_fingers(fingers):
 
     ordered = sorted(groups.items(), key=rank)
     used = defaultdict(int)
-    devices = []
+    joined = {}
     for index, (key, group) in enumerate(ordered):
         path, model, drain, gate, source, bulk, width, parameters = key
         name = device_name(path, index)
@@ -212,13 +220,19 @@ def merge_fingers(fingers):
         if used[name] > 1:
             name = f"{name}_{used[name]}"
 
-        # Write one device a set
+        # Join copies of one generator cell on the same nets
+        # m copies of the kit's MOS are that many instances, each with its own gate resistance and
+        # substrate network (tests/test_instance_multiplier.py), and simulate as fast as one.
         total_width = width * 1e-12 * group["count"]
         sides = " ".join(f"{side}={group['sides'][side]:.6g}" for side in ("ad", "pd", "as", "ps"))
         others = " ".join(f"{key}={value}" for key, value in parameters)
-        devices.append((f"{name} {drain} {gate} {source} {bulk} {model} w={total_width * 1e6:.6g}u "
-                        f"ng={group['count']} {sides} {others} m=1", {drain, gate, source, bulk}))
-    return devices
+        body = (f"{drain} {gate} {source} {bulk} {model} w={total_width * 1e6:.6g}u "
+                f"ng={group['count']} {sides} {others}")
+        copies = joined.setdefault((cells_of[path], body), {"name": name, "copies": 0, "nets": {drain, gate, source, bulk}})
+        copies["copies"] += 1
+
+    # Write one device a set of copies
+    return [(f"{entry['name']} {body} m={entry['copies']}", entry["nets"]) for (_, body), entry in joined.items()]
 
 
 def remove_capacitive_nets(capacitors, kept_nets):
@@ -252,9 +266,24 @@ def plural(count, noun):
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
 
-def reduce(text):
-    """Return the reduced netlist and a line that counts what was done."""
+def finger_nets(fingers):
+    """Count the fingers on each set of nets, drain and source either way round."""
+    counted = defaultdict(int)
+    for _, _, (drain, gate, source, bulk), model, _ in fingers:
+        counted[(model, min(drain, source), gate, max(drain, source), bulk)] += 1
+    return counted
+
+
+def reduce(text, flat_text=None):
+    """Return the reduced netlist and a line that counts what was done. With the same layout's flat
+    netlist, the devices come from the hierarchy and the capacitances from the flat one."""
     header, top, ports, fingers, capacitors, others = read(text)
+    if flat_text is not None:
+        _, flat_top, flat_ports, flat_fingers, capacitors, _ = read(flat_text)
+        if (flat_top, flat_ports) != (top, ports):
+            raise ValueError(f"reduce: the flat netlist is {flat_top} {flat_ports}, not {top} {ports}")
+        if finger_nets(flat_fingers) != finger_nets(fingers):
+            raise ValueError("reduce: the flat netlist's fingers lie on other nets than the hierarchy's")
     devices = merge_fingers(fingers)
 
     # Keep the nets that a device or a port touches
@@ -281,19 +310,24 @@ def reduce(text):
         lines.append(f"C{index} {first} {second} {max(between[pair], 0.0):.6g}")
     lines.append(".ends")
     finger_count = sum(1 for _ in fingers)
-    summary = (f"{finger_count} MOS fingers into {plural(len(devices), 'device')}, "
+    instances = sum(int(line.rsplit("m=", 1)[1]) for line, _ in devices)
+    summary = (f"{finger_count} MOS fingers into {plural(instances, 'device')} on {plural(len(devices), 'line')}, "
                f"{plural(removed, 'capacitor-only net')} removed")
     return "\n".join(lines) + "\n", summary, finger_count
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: reduce_netlist.py MAGIC_NETLIST OUTPUT")
-    source, target = sys.argv[1:]
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: reduce_netlist.py MAGIC_NETLIST [FLAT_NETLIST] OUTPUT")
+    source, *flat, target = sys.argv[1:]
     with open(source) as handle:
         text = handle.read()
+    flat_text = None
+    if flat:
+        with open(flat[0]) as handle:
+            flat_text = handle.read()
     try:
-        reduced, summary, fingers = reduce(text)
+        reduced, summary, fingers = reduce(text, flat_text)
     except ValueError as problem:
         sys.exit(f"{source}: {problem}")
     if fingers == 0:

@@ -1,7 +1,7 @@
 """Extracted M2 against its schematic
 
 The kit's hv model puts its gate resistance and substrate network into every instance, so the
-extracted pa_cg_hv must hold M2 as the schematic's instances, not as one merged device (design
+extracted core must hold M2 as the schematic's instances, not as one merged device (design
 review R26). Needs `make extract`: without the extraction the test fails.
 """
 
@@ -11,7 +11,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "netlist" / "pa_cg_hv.spice"
-EXTRACTED = ROOT / "build" / "layout" / "pa_cg_hv.extracted.spice"
+EXTRACTED = ROOT / "build" / "layout" / "pa_core.extracted.spice"
 SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
 

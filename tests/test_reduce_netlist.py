@@ -207,6 +207,21 @@ def test_two_calls_of_one_cell_stay_apart():
     assert names == ["XU_1", "XU_2"]
 
 
+# Write copies of one generator cell as one device with m
+def test_copies_of_one_cell_join_with_m():
+    calls = [unit_call(f"XXU_{copy}", "top_unit", 3, False) for copy in range(1, 11)]
+    text = "\n".join(unit_cell("top_unit", 3) + [".subckt top X D VG2 VSS"] + calls + [".ends"]) + "\n"
+    reduced, summary, fingers = reduce_netlist.reduce(text)
+    [line] = [line for line in reduced.splitlines() if "sg13_hv_nmos" in line]
+    name, nets, parameters = device_words(line)
+    assert fingers == 30
+    assert nets == ["D", "VG2", "X", "VSS"]
+    assert (parameters["ng"], parameters["m"]) == ("3", "10")
+    assert reduce_netlist.value_of(parameters["w"]) == pytest.approx(30e-6, rel=1e-6, abs=0)
+    assert float(parameters["ad"]) == pytest.approx(side_sums("D", 3)[0], rel=1e-6, abs=0)
+    assert "30 MOS fingers into 10 devices on 1 line" in summary
+
+
 # Keep a shorted dummy apart from its instance
 def test_dummy_finger_is_its_own_device():
     lines = unit_cell("top_unit", 2)
@@ -219,3 +234,32 @@ def test_dummy_finger_is_its_own_device():
     assert found["XU"][2]["ng"] == "2"
     assert found["XU_2"][1] == ["VSS", "VSS", "VSS", "VSS"]
     assert found["XU_2"][2]["ng"] == "1"
+
+
+# ---- capacitances from the flat netlist -------------------------------------------------------
+
+def flat_of(text):
+    """The two fingers of one two-finger unit, flat, with capacitances of their own."""
+    return "\n".join([".subckt top X D VG2 VSS",
+                      "X0 D VG2 X VSS sg13_hv_nmos ad=1p pd=4u as=3p ps=6u w=10u l=0.45u",
+                      "X1 X VG2 D VSS sg13_hv_nmos ad=3p pd=6u as=1p ps=4u w=10u l=0.45u",
+                      "C0 D VSS 7f", "C1 VG2 X 4f", ".ends"]) + "\n"
+
+
+# Take the capacitances from the flat netlist, the devices from the hierarchy
+def test_flat_netlist_gives_the_capacitances():
+    text = "\n".join(unit_cell("top_unit", 2) + [".subckt top X D VG2 VSS",
+                                                 unit_call("XXU", "top_unit", 2, False), ".ends"]) + "\n"
+    reduced, _, _ = reduce_netlist.reduce(text, flat_of(text))
+    assert capacitors(reduced) == {("D", "VSS"): pytest.approx(7e-15, rel=1e-6, abs=0),
+                                   ("VG2", "X"): pytest.approx(4e-15, rel=1e-6, abs=0)}
+    [line] = [line for line in reduced.splitlines() if "sg13_hv_nmos" in line]
+    assert device_words(line)[2]["ng"] == "2"
+
+
+# Refuse a flat netlist whose fingers lie elsewhere
+def test_flat_netlist_of_another_layout_fails():
+    text = "\n".join(unit_cell("top_unit", 2) + [".subckt top X D VG2 VSS",
+                                                 unit_call("XXU", "top_unit", 2, False), ".ends"]) + "\n"
+    with pytest.raises(ValueError):
+        reduce_netlist.reduce(text, flat_of(text).replace("X1 X VG2 D VSS", "X1 X VSS D VSS"))
