@@ -110,7 +110,7 @@ N 200 450 200 480 {lab=VG2}
 C {iopin.sym} -420 640 0 0 {name=p5 lab=VSS sim_pinnumber=5}
 N 200 540 200 640 {lab=VSS}
 N 200 640 -420 640 {lab=VSS}
-C {sg13g2_pr/rsil.sym} 400 510 0 0 {name=RD w=20u l=10u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 510 0 0 {name=RD w=40u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=2}
 N 200 450 400 450 {lab=VG2}
 N 400 450 400 480 {lab=VG2}
 C {sg13g2_pr/cap_cmim.sym} 400 620 0 0 {name=CG model=cap_cmim w=70u l=70u m=10 spiceprefix=X}
@@ -121,7 +121,11 @@ N 400 720 800 720 {lab=VSSC}
 C {iopin.sym} 800 720 0 0 {name=p6 lab=VSSC sim_pinnumber=6}
 T {M2A-M2J: ten instances of 30 fingers x 10 um = 300 um,
 L 0.45 um, 3 mm in all: each instance carries the model's
-fixed 35 ohm gate resistance, so ten put 3.5 ohm at the gate;
+fixed 35 ohm gate resistance, 3.5 ohm for the ten, and with
+RD that is the damping the VG2 loop needs at 3.6 GHz;
+ten, not more: with RD sized for K, 15 or 30 units gave
+0.25 dB more OP1dB at ss, 85 C, but M1 split as many
+ways loses it in gain (12 units: -0.3 dB of S21);
 10 um is the top of the hv card's finger range (0.3-10 um),
 where the substrate resistance 0.002/w is 200 ohm per
 instance; 300 um gives 80 mA at ss, 85 C, VG2 1.45 V} 40 -330 0 0 0.25 0.25 {layer=4}
@@ -134,8 +138,11 @@ current to the replica when hot} 120 800 0 0 0.25 0.25 {layer=4}
 T {CG: 10 x cmim 70 um x 70 um, 74 pF:
 15 x Cgs2 (4.7 pF at X grounded, tt);
 returns to VSSC only} 700 560 0 0 0.25 0.25 {layer=4}
-T {RD: rsil 20 um x 10 um, 4 ohm, in series with all
-of CG: damps CG with L_c and the strap, since the
-extracted M2 (one device a finger) no longer has the
-model's 35 ohm per instance; each ohm costs about
-0.35 dB of OP1dB at ss, 85 C (doc/failures.md F22)} 700 400 0 0 0.25 0.25 {layer=4}
+T {RD: two rppd 40 um x 0.5 um in parallel, 2.5 ohm, in series with all
+of CG: damps the VG2 loop with the drawn return strap and the bonds;
+K >= 1.15 at every corner point (extracted, lscale 1); every ohm of it
+costs about 0.2 dB of OP1dB at ss, 85 C (5.9 ohm: 9.50 dBm), so the
+loop's K with lscale 2 stays short (doc/attempts/rollett-k-lscale2-*);
+two bars, not one: one 80 um bar shorted VG2 to VSS in the drawn core;
+rppd, not rsil: its drift is small, so it is no larger
+at ss, 85 C (rsil +35 %) than it must be at ff, -40 C (-30 %)} 700 400 0 0 0.25 0.25 {layer=4}

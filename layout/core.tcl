@@ -261,7 +261,15 @@ proc mos_cell {leaf device} {
         dict set drawn botc 0
         dict set drawn set_y_to_guard 1.5
     }
-    set cell ${leaf}_[string range [dict get $device name] 1 end]
+    # Draw equal units as copies of one generator cell
+    # The extraction writes copies of one cell as one device with m, which the kit's MOS takes as
+    # that many instances (layout/reduce_netlist.py): a power sweep then runs as fast as on one.
+    global unit_cell
+    set key [list $leaf [dict get $device model] $drawn]
+    if {![info exists unit_cell($key)]} {
+        set unit_cell($key) ${leaf}_[string range [dict get $device name] 1 end]
+    }
+    set cell $unit_cell($key)
     return [list $cell [generator_cell $cell [dict get $device model] $drawn] $fingers $extra]
 }
 
