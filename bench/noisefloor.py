@@ -14,6 +14,7 @@ GAMMA = 2.0 / 3.0         # M1's channel-noise factor: the long-channel value in
 RESISTOR_TOLERANCE_DB = 0.5
 CHECK_FREQUENCY = 1e6     # a lone resistor's noise, far below its parasitic poles
 MATCH_PATH = ["xmi"]        # pa_match_in inside thawstack_pa
+POLY_RESISTORS = ("rsil", "rppd")
 # The hand estimate's transfers to v(rfout) and the unit source that drives each
 TRANSFERS = [("source_gain", "vport1"), ("rg_impedance", "irg"), ("rs_impedance", "irs"), ("m1_impedance", "im1")]
 
@@ -90,7 +91,7 @@ def noise_devices(cells):
     devices = kit_devices(cells)
     rg = one([d for d in devices if d.model == "rppd" and set(flat_nodes(cells, d)[:2]) == {gate, bias}],
              "rppd between G and VB")
-    rs = one([d for d in devices if d.model == "rsil" and d.path == MATCH_PATH], "rsil in pa_match_in")
+    rs = one([d for d in devices if d.model in POLY_RESISTORS and d.path == MATCH_PATH], "poly resistor (RS) in pa_match_in")
     units = [d for d in devices if d.model == "sg13_lv_nmos" and flat_nodes(cells, d)[1] == gate
              and drain in flat_nodes(cells, d)[0:3:2]]
     if not units:
@@ -220,7 +221,7 @@ def output_floor(runner, netlist):
         raise BenchError("the header or netlist turns KLU on, which breaks .noise")
     cells = hierarchy(subcircuits(runner.amplifier.read_text(), netlist))
     rg, rs, units = noise_devices(cells)
-    print(f"# noise_floor: RG {rg.name} in {rg.cell}, RS {rs.name} in {rs.cell}, M1 as {len(units)} device lines in "
+    print(f"# noise_floor: RG {rg.name} in {rg.cell}, RS {rs.name} ({rs.model}) in {rs.cell}, M1 on {len(units)} device line(s) in "
           f"{units[0].cell}")
 
     # Check the resistors make noise

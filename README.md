@@ -1,15 +1,17 @@
 # thawstack-pa
 
 thawstack-pa is a 2.4 GHz class-AB driver power amplifier for a low-power radio transmitter, on IHP
-SG13G2. Its signal path is a thin-oxide `sg13_lv_nmos` common source (M1, 700 um) under a thick-oxide
-`sg13_hv_nmos` common gate (M2, ten 300 um instances). M2's gate VG2 is held at AC ground by a 74 pF
-`cap_cmim` behind a 4 ohm damping rsil. The inputs and outputs are lumped matches to 50 ohm. It runs on
-one 1.62-1.98 V rail, from -40 to 85 C.
+SG13G2. Its signal path is a thin-oxide `sg13_lv_nmos` common source (M1, ten 70 um units) under a
+thick-oxide `sg13_hv_nmos` common gate (M2, ten 300 um units), each M1 unit drawn under its M2 unit.
+M2's gate VG2 is held at AC ground by a 74 pF `cap_cmim` behind a 2.5 ohm damping rppd. The inputs
+and outputs are lumped matches to 50 ohm. It runs on one 1.62-1.98 V rail, from -40 to 85 C.
 
 A replica of M1 biases M1 in deep class AB (Iq about 14 mA) from a 300 uA bench reference. VG2 comes
 from VR, which a pmos copy of that reference feeds into a replica of one M2 unit. VG2 therefore follows
-M2's threshold, not the rail. The core (pa_cs_lv, pa_cg_hv, pa_bias) is drawn in Magic from the
-netlists, checked and extracted in CI, and every row of the amplifier is signed on that extraction.
+M2's threshold, not the rail. The core (pa_cs_lv, pa_cg_hv and pa_bias, placed and strapped as one
+cell, pa_core) is drawn in Magic from the netlists, checked and extracted in CI, and every row of the
+amplifier is signed on that extraction, in the surroundings it will be built in: a bonded rail
+(L_vdd), bonded ground (L_gnd) and the drawn straps' own inductance.
 
 ## Block diagram
 
@@ -17,38 +19,48 @@ netlists, checked and extracted in CI, and every row of the amplifier is signed 
  IREF (300 uA) --> pa_bias: M1 replica MB (VB); pmos copy of IREF into MHR (one M2 unit) (VR)
                      |VB                              |VR
  RFIN --[pa_match_in]-- G --RG (rppd)-- VB            VR --R1 9 ohm-- VG2 --R2 2 kohm-- VSS
- (CB, CS, L1 5 nH, RS 30 ohm)                                          |
-                        M1 lv CS --X-- M2 hv CG x10 (gate VG2) -- D    RD 4 ohm -- CG 74 pF -- VSSC
-                        |                                         |
-                       VSSI        VDD --[choke 3 nH]-- D --[CB, shunt coil 6 nH]-- RFOUT  (pa_match_out,
-                                                                         with a damped rail decap)
- thawstack_pa: VSSI --L_gnd 0.2 nH-- VSS;  VSSC --L_c 0.05 nH-- VSSI   (x lscale)
+ (CB, CS, L1 5 nH, RS 37 ohm)                                          |
+                  M1 lv CS x10 --X-- M2 hv CG x10 (gate VG2) -- D      RD 2.5 ohm -- CG 74 pF -- VSSC
+                        |                                       |
+                       VSSI           VDDI --[choke 2.7 nH]-- D --L_d-- [CB, shunt coil 11.6 nH]-- RFOUT
+                                                               (pa_match_out, with a damped rail decap)
+ thawstack_pa: VSSC --L_c-- VSSI --L_core_ground-- --L_gnd 0.2 nH-- VSS;   VDD --L_vdd 0.5 nH-- VDDI
+               (L_c, L_d, L_core_ground from the drawing, spice/pa_core_straps.spice; all x lscale)
 ```
 
-![The drawn core: pa_cs_lv, pa_cg_hv and pa_bias](doc/core_layout.png)
+![The drawn core, pa_core: pa_cg_hv north, pa_cs_lv under it, pa_bias east](doc/core_layout.png)
 
 | block | file | what it holds |
 |---|---|---|
-| pa_cs_lv | cells/pa_cs_lv.sch | M1, 70 fingers of 10 um, L 0.13 um; RG, an rppd of 201 ohm from VB to G |
-| pa_cg_hv | cells/pa_cg_hv.sch | M2 as ten 300 um instances (30 fingers of 10 um, L 0.45 um); rsil divider R1 from VR and R2 to VSS; RD (4 ohm) in series with CG (10 x 70 x 70 um) to VSSC |
+| pa_cs_lv | cells/pa_cs_lv.sch | M1 as ten 70 um units (7 fingers of 10 um, L 0.13 um), one under each M2 unit; RG, an rppd of 201 ohm from VB to G |
+| pa_cg_hv | cells/pa_cg_hv.sch | M2 as ten 300 um instances (30 fingers of 10 um, L 0.45 um); rsil divider R1 from VR and R2 to VSS; RD (two rppd bars, 2.5 ohm) in series with CG (10 x 70 x 70 um) to VSSC |
 | pa_bias | cells/pa_bias.sch | MB (15 um, M1's replica) with the RB-CB filter on VB; hv cascode MCAS; pmos mirror MPD/MPS (ratio 9, about 4.5 mA); MHR (one M2 unit) over RLEVEL at VR |
-| pa_match_in | cells/pa_match_in.sch | DC block 5.4 pF, shunt 0.40 pF, coil 5 nH, series rsil 30 ohm to the gate |
-| pa_match_out | cells/pa_match_out.sch | choke 3 nH, series 5.4 pF, shunt coil 6 nH (high-pass); rail decap 184 pF behind 0.8 ohm |
+| pa_match_in | cells/pa_match_in.sch | DC block 6.3 pF, shunt 0.34 pF, coil 5 nH, series rppd 37 ohm to the gate |
+| pa_match_out | cells/pa_match_out.sch | choke 2.7 nH, series 3.2 pF, shunt coil 11.6 nH (high-pass); rail decap 184 pF behind 0.8 ohm, at the choke's cold end on VDDI |
 | coil_q10 | spice/coil_q10.spice | L with series R for Q = 10 at 2.4 GHz, never drawn |
-| pa_core | spice/pa_core.spice | pa_cs_lv + pa_cg_hv |
-| thawstack_pa | spice/thawstack_pa.spice | the whole amplifier, with L_gnd and L_c |
+| pa_core | spice/pa_core.spice | pa_cs_lv + pa_cg_hv + pa_bias: the drawn core, one cell (layout/core.tcl) |
+| thawstack_pa | spice/thawstack_pa.spice | the whole amplifier, with L_gnd, L_vdd and the drawn straps' inductance |
+| pa_core_straps | spice/pa_core_straps.spice | the straps' inductance, generated by layout/core.tcl from the drawing (`make check` compares it with a redraw) |
 
 `make netlist` netlists the leaf schematics to `netlist/*.spice`; these are generated files, committed.
-`make layout` draws the three core leaves into `build/layout/` with `layout/core.tcl`, which reads W,
-L and finger counts from those netlists; no GDS is committed. `layout/render.py` makes the picture.
-`make extract` extracts them with Magic (`layout/extract.tcl`, capacitance only), each generator cell
-as a subcircuit. `layout/reduce_netlist.py` then flattens them, joins the fingers of each drawn instance
-into one device as the schematic writes it (w summed, ng = its fingers, diffusion summed), and removes
-the nets that only capacitors touch. So M2 stays ten devices, each with the hv model's own gate
-resistance and substrate network (design review R26). The kit's lv cards divide the outer fringe
+`make layout` draws pa_core, the three core leaves placed and strapped as one cell, into `build/layout/`
+with `layout/core.tcl`, which reads W, L and finger counts from those netlists and pa_core's ports from
+spice/pa_core.spice; `layout/split_gds.py` cuts each leaf's GDS from it for the leaves' own checks. No
+GDS is committed, and `layout/render.py` makes the picture. Each M1 unit sits under its M2 unit, so X is
+local; CG's return is a Metal5 plane over the stack that ends over the core ground at M1's sources,
+where VSSC's pin sits; the core ground is a Metal4 plane to the south edge, where the ground bonds land;
+D's pin is at the units' middle. The script writes each RF strap's inductance from its drawn length
+and width (the straight-bar formula) into `spice/pa_core_straps.spice`, which the top level reads.
+`make extract` extracts pa_core with Magic (`layout/extract.tcl`, capacitance only), twice: each
+generator cell as a subcircuit, and flat. `layout/reduce_netlist.py` takes the devices from the first
+and the capacitances from the second. It joins the fingers of each drawn instance into one device as
+the schematic writes it (w summed, ng = its fingers, diffusion summed), writes copies of one generator
+cell as one device with m (the kit's MOS takes m as that many instances, each with its own gate
+resistance and substrate network: tests/test_instance_multiplier.py), and removes the nets that only
+capacitors touch. So M2 stays ten instances, as on the schematic (design review R26). The kit's lv cards divide the outer fringe
 capacitance by ng: a netlist of one device a finger, such as signoff's own extraction, counts it once
-a finger, 0.28 pF more at M1's gate than the schematic's device. The benches run on these netlists (`build/layout/CELL.extracted.spice`),
-and signoff matches each against its schematic first. Magic writes its coupling capacitors in an
+a finger, 0.28 pF more at M1's gate than the schematic's device. The benches run on this netlist (`build/layout/pa_core.extracted.spice`),
+and signoff matches it against spice/pa_core.spice first. Magic writes its coupling capacitors in an
 order that changes from build to build. One of pa_bias's (VDD to MPS's gate, 1.195 pF) came out 1 in
 its sixth digit apart in two clean builds. Between the CI runs of commits 17ba207 and bbdfc33, the
 rows im3_0dbm, oip3 and twotone_im3_error_typ then moved by up to 0.0003 dB at four corner points,

@@ -236,3 +236,68 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   -13 dBm), and the check sweep takes its levels from the fitted P1dB, half a dB between the fit's
   steps (bench/amsweep.py). A design whose output cannot reach 0 dBm per tone still stops the bench:
   the IM3 row has no value there.
+
+## F29. Kept as drawn, M2's ten instances lost OP1dB and PAE at ss, 85 C
+- Seen: psweep at ss, 85 C on the extraction with M2 as ten devices (the rest merged as before):
+  OP1dB 9.30 dBm, PAE 17.76 %, gain 12.05 dB, against 10.80 dBm, 23.2 % and 12.58 dB with M2 merged
+  into one device of 300 fingers (design review R26).
+- Cause: the reduction joined fingers by their nets, so M2's ten instances became one, and the hv
+  model's 35 ohm gate resistance and substrate network fell 30 times below the schematic's.
+- Fix: Magic writes each generator cell as a subcircuit, and layout/reduce_netlist.py joins only the
+  fingers of one drawn instance (w summed, ng, areas summed); copies of one generator cell are one
+  device line with m, which the kit's MOS takes as that many instances
+  (tests/test_instance_multiplier.py). The margin came back through the stage (F31).
+
+## F30. With each instance kept, M1's gate lost 0.28 pF and the stage gained 2 dB
+- Seen: sparam at tt, 27 C on the extraction kept as drawn: S21 16.13 dB and K 0.99 with lscale 2,
+  against 14.16 dB and 1.63 merged; M1 alone reproduced it. Scratch .ac at tt, Vgs 0.6 V: M1's gate
+  0.868 pF as 70 one-finger devices, 0.592 pF as one device of 70 fingers.
+- Cause: the kit's lv card sets the outer fringe cfrw = 2e-16 / ng and does not switch it off with
+  pre_layout, so each device carries one finger's outer fringe whatever its finger count. One device
+  a finger counted it 70 times.
+- Fix: none needed: the device now means what the schematic's device means. The design was retuned
+  on it (F31); K with lscale 2 is the cost (F33).
+
+## F31. The ideal rail had held K: with L_vdd, K fell to 0.56
+- Seen: sparam at tt, 27 C on the first drawing of the whole core with L_vdd 0.5 nH: K 0.561, and
+  below 0 with lscale 2; without L_vdd, 1.59.
+- Cause: the ideal rail grounded the choke's cold end and the core through the rail decap (design
+  review R24). With the bond, the supply and ground returns form a loop that the stage's gain closes.
+- Fix: the stage was retuned on the schematic with L_vdd in place (output match for R_opt at ss,
+  85 C: choke 2.7 nH, series 46 um cmim, shunt coil 11.6 nH; input match and RS, now a 37 ohm rppd),
+  and D's pin moved to the units' middle (F34). Extracted: K >= 1.14 at lscale 1 at every corner.
+
+## F32. One wide rppd bar shorted VG2 to VSS in the drawn core
+- Seen: make extract after RD became one rppd of 80 um x 0.5 um: every M2 finger's gate on VSS in
+  both Magic netlists of pa_core, no net VG2 left.
+- Cause: layout/core.tcl puts the resistors upright in a bank; an 80 um wide bar reached the strap
+  beside it.
+- Fix: RD is two bars of 40 um x 0.5 um in parallel (the same 2.5 ohm); the extraction shows VG2
+  again on every M2 gate, and LVS matches.
+
+## F33. K with lscale 2 below 1 at 3.75 GHz on the extracted core
+- Seen: sparam at ff, -40 C, lscale 2, extracted: K 0.012 at 3.75 GHz, abs(S22) 1.00 (VG2 loop).
+- Cause: the extraction's higher gain near the loop's frequency (F30) with the doubled CG return.
+- Open: RD damps it (5.9 ohm: K >= 1.05 everywhere) but costs OP1dB below 10 dBm at ss, 85 C.
+  Three attempts are in doc/attempts/rollett-k-lscale2-*; the row stays pending.
+
+## F34. A drain pin at the strap's end put 0.2 nH in series with D
+- Seen: the first drawing of the whole core wrote l_drain 0.20 nH (an 8 um strap of 222 um from the
+  units' middle to the D pin at its west end); dropping it raised K at tt from 0.56 to 0.83.
+- Fix: D's pin sits at the units' middle, and each half of the strap is fed evenly by its units:
+  l_drain 27 pH.
+
+## F35. Magic's flattened hierarchy left the whole core's VDD to VSS negative
+- Seen: make extract on pa_core: reduce refused "VDD to VSS -1.287e-14 F" after flattening the
+  hierarchical netlist; the flat netlist of the same layout gives +74 fF.
+- Cause: the parent's corrections of its children's capacitance do not add up across the leaves.
+- Fix: layout/extract.tcl writes the hierarchical netlist (for the devices) and the flat one (for the
+  capacitances); layout/reduce_netlist.py checks that both put the fingers on the same nets.
+
+## F36. Magic writes generated layers only in the first GDS of a session
+- Seen: LVS of pa_core found no resistors: pSD over rppd and EXTBlock over rsil were missing from the
+  second GDS that one Magic session wrote.
+- Fix: Magic writes only pa_core.gds; layout/split_gds.py (KLayout) cuts each leaf's GDS from it, and
+  EXTBlock is a mask hint over rsil too. Vias of one cell over another's, and planes wider than 30 um
+  (Slt.c), were redrawn the same day: the X straps of the two leaves sit 0.5 um apart joined on Metal3,
+  and the planes are bars of at most 20 um.
