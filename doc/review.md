@@ -44,3 +44,11 @@ runs measured reads the same to eight digits. "Run S" is the schematic of the sa
 | R21 the input match loses 1.6-2.0 dB | `sparam` at ss, 85 C | S21 at ss, 85 C: 12.59 dB extracted (run X), with RS 30 ohm |
 | R22 M2's finger width is a loss | 10 um fingers (the top of the hv card's range), 200 ohm of substrate resistance an instance; substrate ring around each M2 instance in the layout | S21 and OP1dB at ss as R14 and R21; fingers drawn as the model assumes (LVS match) |
 | R23 one hv instance's gate resistance undoes the common gate | M2 as ten instances; the layout draws each as its own device | done; the extraction carries no gate resistance, so the VG2 loop needs RD (F22) |
+| R24 the rail is ideal | LVDD 0.5 nH x lscale in spice/thawstack_pa.spice; the rail decap at the choke's cold end on VDDI, returned to the core ground | met extracted, lscale 1: K >= 1.139, S21 >= 13.06 dB (sign-off run of 2026-12-23 on 2753494); lscale 2 see R25 |
+| R25 L_c a guess, the core's top level not drawn | pa_core drawn whole by layout/core.tcl; spice/pa_core_straps.spice generated from the drawing, compared in make check | drawn: DRC and LVS pass (signoff run thawstack_core.toml, SIGNOFF PASS); K with lscale 2 missed, 0.012 at ff -40 C (pending, doc/attempts/rollett-k-lscale2-*) |
+| R26 the extraction merges M2's instances | layout/reduce_netlist.py keeps each drawn instance; tests/test_extracted_devices.py, tests/test_instance_multiplier.py | met: M2 ten instances as on the schematic; OP1dB >= 10.27 dBm, PAE >= 22.3 % extracted (same run) |
+| R27 the thin-oxide feed with no reference | waits for the power-down mode (bench modes) | pending |
+| R28 nothing shows the undriven amplifier is quiet | bench kick, row kick_decay at every corner point, lscale 1 and 2 | met: >= 92.2 dB (same run) |
+| R29 one always-on mode | waits for the modes | pending |
+| R30 the margin budgets do not close | stretch rows op1db_margin, s21_margin, pae_margin | S21 and PAE met (>= 13.06 dB, >= 22.3 %); OP1dB 10.27 dBm missed (stretch) |
+| R31 to R34 the low-power mode, mode changes, unit switching, the rated bias | wait for the modes | pending |
