@@ -22,7 +22,7 @@ N 0 -500 480 -500 {lab=IREF}
 N 480 -500 480 -380 {lab=IREF}
 N 480 -380 530 -380 {lab=IREF}
 C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RCAS w=1u l=7u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=MB w=15u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=MB w=16u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -390 0 -260 {lab=NB}
 N 0 -260 0 -230 {lab=NB}
 N 0 -260 -80 -260 {lab=NB}
@@ -43,7 +43,7 @@ N 250 -110 250 -90 {lab=VB}
 N 250 -110 1200 -110 {lab=VB}
 C {sg13g2_pr/cap_cmim.sym} 250 -60 0 0 {name=CB model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 N 250 -30 250 60 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 530 -200 0 0 {name=MLR w=30u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 530 -200 0 0 {name=MLR w=34u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 550 -170 550 60 {lab=VSS}
 N 550 -200 590 -200 {lab=VSS}
 C {lab_pin.sym} 590 -200 0 1 {name=l2 sig_type=std_logic lab=VSS}
@@ -84,10 +84,10 @@ C {lab_pin.sym} 850 -230 0 1 {name=l10 sig_type=std_logic lab=XR}
 C {sg13g2_pr/rppd.sym} 850 -160 0 0 {name=RLEVEL w=10u l=3.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 850 -130 850 60 {lab=VSS}
 T {RCAS: rppd 1 x 7 um, about 1.9 kohm: lifts IREF\nabout 0.57 V above NB to bias MCAS, so the\nmirror has no zero-current state} 30 -480 0 0 0.25 0.25 {layer=4}
-T {MB: M1's replica, 2 fingers of 7.5 um:\nM1 (700 um) idles at about 48 x IREF,\nIq about 14 mA, deep class AB for OP1dB} -300 -160 0 0 0.25 0.25 {layer=4}
+T {MB: M1's replica, 2 fingers of 8 um:\nM1 (700 um) idles at about 44 x IREF,\nIq about 13 mA, deep class AB for OP1dB\nat ss, 85 C} -300 -160 0 0 0.25 0.25 {layer=4}
 T {RB, CB: rppd 1 x 3.2 um (0.9 kohm),\ncmim 70 x 70 um (7 pF): VB is 10 ohm\nat 2.4 GHz behind RG; 10-12 ns} 270 -80 0 0 0.25 0.25 {layer=4}
-T {MLR: twice MB, three 10 um fingers:\n0.5 mA into the pmos mirror} 610 -270 0 0 0.25 0.25 {layer=4}
+T {MLR: 2.1 x MB, three 11.3 um fingers:\nabout 0.53 mA into the pmos mirror} 610 -270 0 0 0.25 0.25 {layer=4}
 T {MCAS: hv cascode, holds MLR's drain\nnear 0.3 V at any rail (lv <= 1.2 V)} 100 -370 0 0 0.25 0.25 {layer=4}
-T {MPD, MPS: lv pmos at L = 1 um, ratio 9 (4.5 mA), wide\nfor a low dropout: MPS in saturation at 0.21 V\n(ss, -40 C, 1.62 V), so VR ignores the rail} 300 -740 0 0 0.25 0.25 {layer=4}
+T {MPD, MPS: lv pmos at L = 1 um, ratio 9 (about 4.8 mA), wide\nfor a low dropout: MPS in saturation at 0.21 V\n(ss, -40 C, 1.62 V), so VR ignores the rail} 300 -740 0 0 0.25 0.25 {layer=4}
 T {MHR: M2's replica, one of its 300 um\nunits (30 fingers of 10 um): VR follows\nVgs2 over process and temperature} 900 -350 0 0 0.25 0.25 {layer=4}
 T {RLEVEL: rppd 10 x 3.3 um, about 93 ohm:\nsets the replica's source near X's idle\nwithin VG2 <= VDD - 0.19 V at 1.62 V; rppd\nfor its low TC; VR's output 110-150 ohm} 880 -210 0 0 0.25 0.25 {layer=4}

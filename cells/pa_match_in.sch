@@ -16,7 +16,7 @@ N -150 0 -60 0 {lab=N1}
 C {cells/coil_q10.sym} -30 0 3 0 {name=L1 l=5.0n spiceprefix=X}
 N 0 0 90 0 {lab=N2}
 C {lab_pin.sym} 40 0 0 0 {name=l2 lab=N2}
-C {sg13g2_pr/rppd.sym} 120 0 3 0 {name=RS w=20u l=2.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 0 3 0 {name=RS w=20u l=2.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 150 0 280 0 {lab=G}
 C {opin.sym} 280 0 0 0 {name=p2 lab=G sim_pinnumber=2}
 C {iopin.sym} -420 180 0 0 {name=p3 lab=VSS sim_pinnumber=3}
@@ -29,10 +29,10 @@ shunt C of the L-match; S11 <= -11 dB
 at 2.4-2.5 GHz over the corners} -400 240 0 0 0.25 0.25 {layer=4}
 T {L1: coil_q10, 5.0 nH: series coil,
 resonates C(G) (1.15 pF) at 2.4 GHz} -120 -230 0 0 0.25 0.25 {layer=4}
-T {RS: rppd 20 um x 2.6 um, 37 ohm: series
-gate loss that holds Rollett K >= 1.05 at
-1.5 GHz, ff, -40 C, with the bonds doubled:
-there L_vdd and L_gnd feed the drain current
-back into M1's gate; rppd, not rsil, since
-rsil drops 30 % at ff, -40 C where K needs
-it and grows 35 % at ss, 85 C where S21 does not}} 120 80 0 0 0.25 0.25 {layer=4}
+T {RS: rppd 20 um x 2.3 um, 33 ohm: series
+gate loss for Rollett K with the bonds as
+drawn (K >= 1.13, extracted, ss 85 C and
+ff -40 C); 33 ohm and not 37 for OP1dB at
+ss, 85 C; rppd, not rsil, since rsil drops
+30 % at ff, -40 C where K needs it and grows
+35 % at ss, 85 C where S21 does not}} 120 80 0 0 0.25 0.25 {layer=4}
