@@ -36,7 +36,9 @@ PROJECT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(PROJECT / "bench"))
 import rfmeas  # noqa: E402
 
+CORE = "pa_core"
 CORE_LEAVES = ("pa_cs_lv", "pa_cg_hv", "pa_bias")
+STRAPS = "spice/pa_core_straps.spice"
 TYPICAL_CORNER = "tt"
 AMPLIFIER = "spice/thawstack_pa.spice"
 COIL = "spice/coil_q10.spice"
@@ -59,8 +61,8 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PINS = [
     ("RFIN", "input", "RF input from the source; DC-blocked inside pa_match_in"),
     ("RFOUT", "output", "RF output into the load; DC-blocked inside pa_match_out"),
-    ("VDD", "supply", "the one rail: the drain choke and the bias mirror"),
-    ("VSS", "ground", "ground; the core returns to it through L_gnd"),
+    ("VDD", "supply", "the one rail, through L_vdd to the chip's VDDI: the drain choke, the rail decap and the bias"),
+    ("VSS", "ground", "ground; the core returns to it through its drawn ground strap and L_gnd"),
     ("IREF", "input", "bias reference: a current into the pin from a source on VDD"),
 ]
 
@@ -167,8 +169,8 @@ def read_config(path, root):
 
 
 def transistor_tag(config):
-    """'extracted' when every core leaf has its extracted netlist in the configuration."""
-    drawn = all("extracted" in config["cells"].get(leaf, {}) for leaf in CORE_LEAVES)
+    """'extracted' when the drawn core has its extracted netlist in the configuration."""
+    drawn = "extracted" in config["cells"].get(CORE, {})
     return "extracted" if drawn else "schematic"
 
 
@@ -719,8 +721,9 @@ def not_made(root, config, report, folders, pending):
                  f"{sampled.get(MISMATCH_BENCH, 0)} samples at {TYPICAL_CORNER}.")
 
     # Check that the matches and the coil stay netlists
-    lumped = [cell for cell in config["library"] if cell not in CORE_LEAVES]
-    lumped += [name for name in config["cells"] if name not in CORE_LEAVES and name not in lumped]
+    core = (CORE, *CORE_LEAVES)
+    lumped = [cell for cell in config["library"] if cell not in core]
+    lumped += [name for name in config["cells"] if name not in core and name not in lumped]
     drawn = [name for name in lumped if {"layout", "extracted"} & set(config["cells"].get(name, {}))]
     if drawn:
         contradicted("no extraction of the matches or the coils", f"{', '.join(drawn)} has a layout key")
@@ -733,10 +736,12 @@ def not_made(root, config, report, folders, pending):
     # Check the amplifier's inductors
     inductors = [line.split()[0] for line in needed(root / AMPLIFIER).read_text().splitlines()
                  if line[:1].lower() == "l"]
-    if sorted(name.upper() for name in inductors) != ["LC", "LGND"]:
-        contradicted("no EM simulation beyond L_gnd and L_c", f"{AMPLIFIER} holds {', '.join(inductors)}")
-    items.append("No EM simulation of the package, the bond wires or the on-chip strap: they are the lumped "
-                 f"L_gnd and L_c of {AMPLIFIER}.")
+    if sorted(name.upper() for name in inductors) != ["LC", "LCG", "LD", "LGND", "LVDD"]:
+        contradicted("no EM simulation beyond the bonds and the straps' formula",
+                     f"{AMPLIFIER} holds {', '.join(inductors)}")
+    items.append("No EM simulation of the package, the bond wires or the on-chip straps: the bonds are the "
+                 f"lumped L_vdd and L_gnd of {AMPLIFIER}, and the straps' inductance is the straight-bar "
+                 f"formula of {STRAPS}, with no mutual inductance between them.")
 
     # Check the bench names for load-pull, trimming and aging
     for words, claim in ((("load", "pull"), "No load-pull: every large-signal bench drives the one fixed load "
@@ -855,8 +860,8 @@ def render(context):
              "| pin | direction | what it is |", "|---|---|---|"]
     text += [f"| {pin} | {direction} | {about} |" for pin, direction, about in PINS]
     for key, value in params.items():
-        text += ["", f"Its parameter `{key}` (default {value}) scales L_gnd and L_c for the stability rows "
-                     "that double them; leave it at its default."]
+        text += ["", f"Its parameter `{key}` (default {value}) scales L_vdd, L_gnd and the drawn straps' "
+                     "inductance for the stability and kick rows that double them; leave it at its default."]
     text += [""]
 
     # Write the operating conditions
@@ -874,8 +879,8 @@ def render(context):
 
     # Write the figures
     tags = sorted({line["tag"] for line in c["lines"]})
-    meaning = {"extracted": "pa_cs_lv, pa_cg_hv and pa_bias from their extracted layout, the matches and coils "
-                            "from their netlists",
+    meaning = {"extracted": f"the whole drawn core ({CORE}: {', '.join(CORE_LEAVES)} and their straps) from "
+                            "its extracted layout, the matches and coils from their netlists",
                "schematic": "every block from its netlist",
                "model": "the Python model fitted at that corner point"}
     text += ["## Figures", "",
@@ -945,13 +950,12 @@ def views(root, run, run_name, folders, config):
         raise DatasheetError(f"{root} lacks netlist/*.spice or spice/*.spice")
     rows.append(("netlists", f"`netlist/*.spice`: {', '.join(leaves)}", "`make netlist`, from the schematics"))
     rows.append(("", f"`spice/*.spice`: {', '.join(levels)}", "hand-written"))
-    extracted = [config["cells"][leaf]["extracted"] for leaf in CORE_LEAVES
-                 if "extracted" in config["cells"].get(leaf, {})]
+    extracted = [config["cells"][CORE]["extracted"]] if "extracted" in config["cells"].get(CORE, {}) else []
     for path in extracted:
         needed(root / path)
     if extracted:
         rows.append(("extracted netlists", ", ".join(f"`{path}`" for path in extracted) + " (not committed)",
-                     "`make core`"))
+                     "`make extract`"))
     touchstone = [name for name in folders.get("sparam", {})]
     for name in touchstone:
         needed(run / "spec" / "sparam" / name / "thawstack_pa.s2p")

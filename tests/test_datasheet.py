@@ -126,19 +126,10 @@ name = "coil_q10"
 schematic = "spice/coil_q10.spice"
 
 [[cell]]
-name = "pa_cs_lv"
-layout = "build/layout/pa_cs_lv.gds"
-extracted = "build/layout/pa_cs_lv.extracted.spice"
-
-[[cell]]
-name = "pa_cg_hv"
-layout = "build/layout/pa_cg_hv.gds"
-extracted = "build/layout/pa_cg_hv.extracted.spice"
-
-[[cell]]
-name = "pa_bias"
-layout = "build/layout/pa_bias.gds"
-extracted = "build/layout/pa_bias.extracted.spice"
+name = "pa_core"
+schematic = "spice/pa_core.spice"
+layout = "build/layout/pa_core.gds"
+extracted = "build/layout/pa_core.extracted.spice"
 
 [[bench]]
 name = "sparam"
@@ -185,7 +176,11 @@ twotone  not built: the transistor two-tone bench
 AMPLIFIER = """* thawstack_pa: the whole amplifier
 .subckt thawstack_pa RFIN RFOUT VDD VSS IREF lscale=1
 XMI RFIN G VSSI pa_match_in
-LGND VSSI VSS {0.2n*lscale}
+XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI pa_core
+LD D DO {27p*lscale}
+LCG VSSI VSSB {7p*lscale}
+LVDD VDD VDDI {0.5n*lscale}
+LGND VSSB VSS {0.2n*lscale}
 LC VSSC VSSI {0.05n*lscale}
 .ends thawstack_pa
 """
@@ -210,8 +205,7 @@ MINIMUM = {"s21_2g4", "op1db", "oip3"}
 INPUTS = ["bench/sparam.sp", "bench/psweep.sp", "bench/quiescent.sp", "bench/vg2_rail.sp",
           "netlist/pa_cs_lv.spice", "netlist/pa_cg_hv.spice", "netlist/pa_bias.spice",
           "netlist/pa_match_in.spice", "netlist/pa_match_out.spice", "spice/thawstack_pa.spice",
-          "spice/coil_q10.spice", "build/layout/pa_cs_lv.extracted.spice",
-          "build/layout/pa_cg_hv.extracted.spice", "build/layout/pa_bias.extracted.spice"]
+          "spice/coil_q10.spice", "spice/pa_core.spice", "build/layout/pa_core.extracted.spice"]
 
 
 def folder(where):
@@ -288,8 +282,8 @@ def build(tmp_path):
     for cell in ("pa_cs_lv", "pa_cg_hv", "pa_bias", "pa_match_in", "pa_match_out"):
         write(root / "cells" / f"{cell}.sch", "v {xschem version=3.4.6}\n")
         write(root / "netlist" / f"{cell}.spice", f".subckt {cell} A B\n.ends\n")
-    for cell in ("pa_cs_lv", "pa_cg_hv", "pa_bias"):
-        write(root / "build" / "layout" / f"{cell}.extracted.spice", f".subckt {cell} A B\nC0 A B 1f\n.ends\n")
+    write(root / "spice" / "pa_core.spice", ".subckt pa_core A B\nXCS A B pa_cs_lv\n.ends\n")
+    write(root / "build" / "layout" / "pa_core.extracted.spice", ".subckt pa_core A B\nC0 A B 1f\n.ends\n")
     (root / "doc").mkdir()
     (root / "doc" / "core_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
     write(root / ".gitignore", "build/\n")

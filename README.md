@@ -6,7 +6,7 @@ thick-oxide `sg13_hv_nmos` common gate (M2, ten 300 um units), each M1 unit draw
 M2's gate VG2 is held at AC ground by a 74 pF `cap_cmim` behind a 2.5 ohm damping rppd. The inputs
 and outputs are lumped matches to 50 ohm. It runs on one 1.62-1.98 V rail, from -40 to 85 C.
 
-A replica of M1 biases M1 in deep class AB (Iq about 14 mA) from a 300 uA bench reference. VG2 comes
+A replica of M1 biases M1 in deep class AB (Iq about 13.6 mA) from a 300 uA bench reference. VG2 comes
 from VR, which a pmos copy of that reference feeds into a replica of one M2 unit. VG2 therefore follows
 M2's threshold, not the rail. The core (pa_cs_lv, pa_cg_hv and pa_bias, placed and strapped as one
 cell, pa_core) is drawn in Magic from the netlists, checked and extracted in CI, and every row of the
@@ -19,7 +19,7 @@ amplifier is signed on that extraction, in the surroundings it will be built in:
  IREF (300 uA) --> pa_bias: M1 replica MB (VB); pmos copy of IREF into MHR (one M2 unit) (VR)
                      |VB                              |VR
  RFIN --[pa_match_in]-- G --RG (rppd)-- VB            VR --R1 9 ohm-- VG2 --R2 2 kohm-- VSS
- (CB, CS, L1 5 nH, RS 37 ohm)                                          |
+ (CB, CS, L1 5 nH, RS 33 ohm)                                          |
                   M1 lv CS x10 --X-- M2 hv CG x10 (gate VG2) -- D      RD 2.5 ohm -- CG 74 pF -- VSSC
                         |                                       |
                        VSSI           VDDI --[choke 2.7 nH]-- D --L_d-- [CB, shunt coil 11.6 nH]-- RFOUT
@@ -34,8 +34,8 @@ amplifier is signed on that extraction, in the surroundings it will be built in:
 |---|---|---|
 | pa_cs_lv | cells/pa_cs_lv.sch | M1 as ten 70 um units (7 fingers of 10 um, L 0.13 um), one under each M2 unit; RG, an rppd of 201 ohm from VB to G |
 | pa_cg_hv | cells/pa_cg_hv.sch | M2 as ten 300 um instances (30 fingers of 10 um, L 0.45 um); rsil divider R1 from VR and R2 to VSS; RD (two rppd bars, 2.5 ohm) in series with CG (10 x 70 x 70 um) to VSSC |
-| pa_bias | cells/pa_bias.sch | MB (15 um, M1's replica) with the RB-CB filter on VB; hv cascode MCAS; pmos mirror MPD/MPS (ratio 9, about 4.5 mA); MHR (one M2 unit) over RLEVEL at VR |
-| pa_match_in | cells/pa_match_in.sch | DC block 6.3 pF, shunt 0.34 pF, coil 5 nH, series rppd 37 ohm to the gate |
+| pa_bias | cells/pa_bias.sch | MB (16 um, M1's replica) with the RB-CB filter on VB; MLR (2.1 x MB) under the hv cascode MCAS; pmos mirror MPD/MPS (ratio 9, about 4.8 mA); MHR (one M2 unit) over RLEVEL at VR |
+| pa_match_in | cells/pa_match_in.sch | DC block 6.3 pF, shunt 0.34 pF, coil 5 nH, series rppd 33 ohm to the gate |
 | pa_match_out | cells/pa_match_out.sch | choke 2.7 nH, series 3.2 pF, shunt coil 11.6 nH (high-pass); rail decap 184 pF behind 0.8 ohm, at the choke's cold end on VDDI |
 | coil_q10 | spice/coil_q10.spice | L with series R for Q = 10 at 2.4 GHz, never drawn |
 | pa_core | spice/pa_core.spice | pa_cs_lv + pa_cg_hv + pa_bias: the drawn core, one cell (layout/core.tcl) |
@@ -67,7 +67,7 @@ rows im3_0dbm, oip3 and twotone_im3_error_typ then moved by up to 0.0003 dB at f
 and every other figure of the table read the same.
 
 The benches are plain ngspice decks in `bench/`: sparam, psweep with its post script, quiescent,
-vg2_rail, and one short bench for each drawn leaf. stress, model and twotone are command benches
+vg2_rail, kick, and one short bench for each drawn cell. stress, model and twotone are command benches
 (`bench/stress.py`, `bench/model.py`, `bench/twotone.py`); `bench/runner.py` writes and runs their
 decks. `bench/rfmeas.py` holds the measurement code that every power bench shares: DFT, available
 power, PAE and the one P1dB definition. Its known-answer tests are in `tests/test_rfmeas.py`.
@@ -86,7 +86,7 @@ The `model` bench fits it at each corner point, on the extracted core:
 
 | step | what it does | row |
 |---|---|---|
-| resistor noise | a lone rppd like RG and a lone rsil like RS make sqrt(4kTR) in `.noise` (within 0.5 dB), else the bench stops | - |
+| resistor noise | a lone resistor like RG and one like RS (each of the kit's model that the netlist draws) make sqrt(4kTR) in `.noise` (within 0.5 dB), else the bench stops | - |
 | noise floor | `.noise` at 2.4 GHz with the sparse solver (KLU off) and a noiseless load, beside a hand estimate from the source, RS, RG and M1 (gamma 2/3, with `.ac` transfers) | noise_hand_error |
 | fit | a transistor sweep from -38 to +5 dBm available in 1 dB steps, each held 7 x tau_bias; the model fitted on its AM-AM and AM-PM | model_fit_error (at the two-tone peak envelope) |
 | check | a second transistor sweep at levels half a dB between the fit's; P1dB of both with the one definition | model_p1db_error |
@@ -102,76 +102,82 @@ the model's IM3 margin is least.
 
 ## Results
 
-Run M is `signoff run signoff/thawstack.toml` of 2026-12-23 (07:02 to 07:28 UTC, 25 min 28 s on 8
-cores), on the tree of commit ca8c1a5 (less one unused import that the commit removed from
-bench/noisefloor.py), whose circuits are those of commit 313bed2; it ended **SIGNOFF PASS**. Its figures are **extracted**: pa_cs_lv, pa_cg_hv and pa_bias come from their layout, and
-the lumped matches from their schematics. signoff's table says "met on the schematic" for that
-reason. The model rows are tagged **model**: the model fitted at that corner point on the extracted
-core. Every row that run X (the same configuration on 313bed2, before the model) also measured reads
-the same in run M to eight digits. Run S is `signoff sim signoff/thawstack.toml BENCH --corner tt
---at temp=27 --schematic` of the same design, one bench at a time (stress also at vdd=1.98):
-**schematic**, tt alone. `doc/datasheet.md` is generated from run M.
+Run W is `signoff run signoff/thawstack.toml` of 2026-12-23 (19:19 to 19:56 UTC, 36 min 41 s on 8
+cores), on commit 8a6ac06: the whole drawn core with M2 extracted as drawn, L_vdd and the drawn
+straps' inductance in place. It ended **SIGNOFF OPEN**: every row of the specification is met at all
+nine corner points, and what is open stands in `signoff/pending`. Its figures are **extracted**:
+pa_core comes from its layout, and the lumped matches from their schematics. signoff's table says
+"met on the schematic" for that reason. The model rows are tagged **model**: the model fitted at that
+corner point on the extracted core. Run S is `signoff sim signoff/thawstack.toml BENCH --corner tt
+--at temp=27 --schematic` of the same commit, one bench at a time (stress at vdd=1.98, sparam also at
+lscale=2): **schematic**, tt alone. `doc/datasheet.md` is generated from run W.
 
 "Worst" is the worst value over the corner points that the row names: tt 1.80 V, ss 1.62 V (wcs
 passives) and ff 1.98 V (bcs passives), each at -40, 27 and 85 C. The stress rows are taken at 1.98 V
 at every corner.
 
-| row | limit | schematic, tt 27 C (run S) | extracted, tt 27 C (run M) | extracted worst (where, run M) | state |
+| row | limit | schematic, tt 27 C (run S) | extracted, tt 27 C (run W) | extracted worst (where, run W) | state |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | >= 12 dB | 14.62 dB | 14.16 dB | 12.59 dB (ss 85 C) | met |
-| Rollett K, 0.1-10 GHz | >= 1 | 2.50 | 1.82 | 1.38 (ff -40 C) | met |
-| Rollett abs(Delta), 0.1-10 GHz | <= 1 | 0.707 | 0.901 | 0.917 (ff -40 C) | met |
-| Output P1dB | >= 10 dBm | 11.43 dBm | 12.73 dBm | 10.80 dBm (ss 85 C) | met |
-| Output P1dB, tt alone | >= 10 dBm | 11.43 dBm | 12.73 dBm | - | met |
-| PAE at P1dB | >= 18 % | 22.3 % | 28.7 % | 23.2 % (ss 85 C) | met |
-| lv abs(Vds) peak, 1.98 V | <= 1.2 V | 0.79 V | 0.72 V | 0.80 V (ss 85 C) | met |
-| lv abs(Vgd) peak, 1.98 V | <= 1.2 V | 0.84 V | 0.92 V | 0.99 V (ss -40 C) | met |
-| hv abs(Vds) peak, 1.98 V | <= 3.3 V | 2.68 V | 2.64 V | 2.78 V (tt -40 C) | met |
-| hv abs(Vgd) peak, 1.98 V | <= 3.3 V | 1.94 V | 1.95 V | 2.12 V (ff -40 C) | met |
-| Quiescent power | <= 55 mW | 35.6 mW | 35.6 mW | (tt only) | met |
-| Quiescent power, 30 mismatch samples | <= 55 mW | - | - | 40.9 mW (sample 6) | met |
-| IM3 at 0 dBm per tone (model) | <= -25 dBc | - | -45.7 dBc | -44.0 dBc (ss 85 C) | met |
-| model P1dB error | <= 1 dB | - | 0.051 dB | 0.062 dB (tt 85 C) | met |
-| S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -21.4 dB | -16.8 dB | -13.4 dB (ss 85 C) | met |
-| OIP3 (model, stretch) | >= 18 dBm | - | 22.85 dBm | 21.99 dBm (ss 85 C) | met |
-| project: K with lscale = 2 | >= 1 | 2.39 | 1.63 | 1.09 (ff -40 C) | met |
-| project: abs(Delta) with lscale = 2 | <= 1 | 0.687 | 0.887 | 0.901 (ff -40 C) | met |
-| project: lv abs(Vgs) peak, 1.98 V | <= 1.2 V | 0.96 V | 1.03 V | 1.09 V (ss -40 C) | met |
-| project: abs(gain_ss - S21) | <= 0.3 dB | 0.006 dB | 0.015 dB | 0.016 dB (ss 85 C) | met |
-| project: psweep reference back-off | >= 20 dB | 32.8 dB | 34.6 dB | 32.7 dB (ss -40 C) | met |
-| project: stress reference back-off | >= 20 dB | 33.5 dB | 35.4 dB | 34.5 dB (ff -40 C) | met |
-| project: X idle 0.6-0.85 V (stretch) | 0.6-0.85 V | 0.473 V | 0.473 V | 0.430 V (ff -40 C) | missed everywhere |
-| project: VG2 ripple, 1.98 V (stretch) | <= 30 mV | 135 mV | 143 mV | 169 mV (ss 85 C) | missed everywhere |
-| project: VG2 rail shift (stretch) | <= 50 mV | 28.4 mV | 28.4 mV | 52.1 mV (ss 85 C) | missed at ss 85 C |
-| project: abs(model IM3 - transistor IM3), twotone | <= 3 dB | - | 0.39 dB | 0.18 dB (ss 85 C, its one other point) | met |
-| project: model fit error at the two-tone peak envelope | <= 0.2 dB | - | 0.034 dB | 0.050 dB (tt -40 C) | met |
-| project: abs(.noise floor - hand estimate) | <= 3 dB | - | 0.61 dB | 0.66 dB (tt 85 C) | met |
+| S21 at 2.4 GHz | >= 12 dB | 13.30 dB | 13.91 dB | 13.08 dB (ss 85 C) | met |
+| Rollett K, 0.1-10 GHz | >= 1 | 1.235 | 1.152 | 1.128 (ss 27 C) | met |
+| Rollett abs(Delta), 0.1-10 GHz | <= 1 | 0.735 | 0.817 | 0.824 (ss 27 C) | met |
+| Output P1dB | >= 10 dBm | 12.53 dBm | 12.26 dBm | 10.53 dBm (ss 85 C) | met |
+| Output P1dB, tt alone | >= 10 dBm | 12.53 dBm | 12.26 dBm | - | met |
+| PAE at P1dB | >= 18 % | 27.3 % | 27.7 % | 23.2 % (ss 85 C) | met |
+| lv abs(Vds) peak, 1.98 V | <= 1.2 V | 0.81 V | 0.80 V | 0.87 V (ss 85 C) | met |
+| lv abs(Vgd) peak, 1.98 V | <= 1.2 V | 0.91 V | 0.87 V | 0.95 V (ss -40 C) | met |
+| hv abs(Vds) peak, 1.98 V | <= 3.3 V | 2.84 V | 2.65 V | 2.74 V (tt -40 C) | met |
+| hv abs(Vgd) peak, 1.98 V | <= 3.3 V | 2.12 V | 2.01 V | 2.14 V (ff -40 C) | met |
+| Quiescent power | <= 55 mW | 34.8 mW | 34.8 mW | (tt only) | met |
+| Quiescent power, 30 mismatch samples | <= 55 mW | - | - | 39.1 mW (sample 14) | met |
+| IM3 at 0 dBm per tone (model) | <= -25 dBc | - | -55.4 dBc | -47.1 dBc (ss 85 C) | met |
+| model P1dB error | <= 1 dB | - | 0.056 dB | 0.057 dB (tt -40 C) | met |
+| S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -13.3 dB | -13.2 dB | -12.6 dB (ss -40 C) | met |
+| OIP3 (model, stretch) | >= 18 dBm | - | 27.70 dBm | 23.54 dBm (ss 85 C) | met |
+| project: K with lscale = 2 | >= 1 | 1.074 | 0.310 | 0.0073 (ff -40 C) | missed; pending |
+| project: abs(Delta) with lscale = 2 | <= 1 | 0.718 | 0.758 | 0.781 (ff -40 C) | met |
+| project: lv abs(Vgs) peak, 1.98 V | <= 1.2 V | 1.02 V | 0.99 V | 1.06 V (ss -40 C) | met |
+| project: abs(gain_ss - S21) | <= 0.3 dB | 0.011 dB | 0.012 dB | 0.012 dB (ff -40 C) | met |
+| project: psweep reference back-off | >= 20 dB | 35.2 dB | 34.4 dB | 33.1 dB (ss -40 C) | met |
+| project: stress reference back-off | >= 20 dB | 36.1 dB | 35.3 dB | 34.7 dB (ff -40 C) | met |
+| project: kick_decay, lscale 1 and 2 | >= 40 dB | - | 136.0 / 100.2 dB | 91.8 dB (ff -40 C, lscale 2) | met |
+| project: OP1dB margin (stretch) | >= 10.5 dBm | 12.53 dBm | 12.26 dBm | 10.53 dBm (ss 85 C) | met |
+| project: S21 margin (stretch) | >= 12.5 dB | 13.30 dB | 13.91 dB | 13.08 dB (ss 85 C) | met |
+| project: PAE margin (stretch) | >= 20 % | 27.3 % | 27.7 % | 23.2 % (ss 85 C) | met |
+| project: X idle 0.6-0.85 V (stretch) | 0.6-0.85 V | 0.512 V | 0.512 V | 0.467 V (ff -40 C) | missed everywhere |
+| project: VG2 ripple, 1.98 V (stretch) | <= 30 mV | 115 mV | 115 mV | 128 mV (ss -40 C) | missed everywhere |
+| project: VG2 rail shift (stretch) | <= 50 mV | - | 33.6 mV | 75.3 mV (ss 85 C) | missed at the three ss points |
+| project: abs(model IM3 - transistor IM3), twotone | <= 3 dB | - | 0.42 dB | 0.30 dB (ss 85 C, its one other point) | met |
+| project: model fit error at the two-tone peak envelope | <= 0.2 dB | - | 0.026 dB | 0.035 dB (tt -40 C) | met |
+| project: abs(.noise floor - hand estimate) | <= 3 dB | - | 0.52 dB | 0.57 dB (ss 85 C) | met |
 
-The extracted core has less gain but more power than the schematic. The schematic's MOS carry the
-kit's pre-layout estimate of overlap and fringe capacitance (pre_layout=1); the extraction replaces it
-with Magic's wiring capacitance and sets pre_layout=0, as signoff does with its own extraction
-(doc/failures.md, F24). Stability was set on the extraction: RS, 30 ohm in series with the gate, holds K
-with L_gnd doubled at ff, -40 C (F26), and RD, 4 ohm in series with CG, damps the VG2 loop (F22).
+The extracted core has more gain than the schematic at tt but less stability margin. The schematic's
+MOS carry the kit's pre-layout estimate of overlap and fringe capacitance (pre_layout=1); the
+extraction replaces it with Magic's wiring capacitance and sets pre_layout=0, as signoff does with its
+own extraction (doc/failures.md, F24, F30). RS, 33 ohm in series with M1's gate, holds K with the bonds
+as drawn, and RD, 2.5 ohm in series with CG, damps the VG2 loop at lscale 1. With the bonds and straps
+doubled (lscale 2) the loop is not damped: K falls to 0.0073 at 3.75 GHz at ff, -40 C, where the
+schematic keeps 1.07. RD of 5.9 ohm closes it but takes OP1dB to 9.50 dBm at ss, 85 C, below the
+specification, so that project row stays pending with its three attempts (doc/attempts/). The kick
+bench finds no ringing that outlasts its window at any corner point, at lscale 1 or 2.
 
 The drawn core passes its own sign-off, `signoff run signoff/thawstack_core.toml` (kind analog, tt and
-two extremes). DRC shows zero errors and LVS matches for pa_cs_lv, pa_cg_hv and pa_bias. Each leaf's
-own row is met, and the planted layout fault (a substrate tap on VSSC) is caught by lvs:pa_cg_hv.
+two extremes): DRC shows zero errors and LVS matches for pa_core and each of pa_cs_lv, pa_cg_hv and
+pa_bias. Each cell's own row is met, and the planted layout fault (a substrate tap on VSSC) is caught.
 
-Outside the locked corners, OP1dB misses by 0.13 dB at ss with best-case passives, 85 C (9.87 dBm);
+Outside the locked corners, OP1dB misses by 0.32 dB at ss with best-case passives, 85 C (9.68 dBm);
 that crossing and the others are in `doc/crossings.md`. Everything not met or not built stands in
 `signoff/pending`, each row with its figure and reason. The design failures are in `doc/failures.md`,
-and the review findings with what covers them in `doc/review.md`. Four attempts on OP1dB, made on the
-schematic before the rows were signed extracted, are in `doc/attempts/`.
+and the review findings with what covers them in `doc/review.md`.
 
-The model agrees with the transistors. Its P1dB is within 0.062 dB of a transistor sweep it was
-never fitted on, and its IM3 is within 0.39 dB of the transistors' two-tone (-46.2 dBc at tt, 27 C;
--43.8 dBc at ss, 85 C). The gain expands by only 0.003 dB at tt before it compresses, so IM3 at
-0 dBm per tone sits 19 dB inside the limit; design review R6 expected -25 to -35 dBc from a deeper bias. The model's IM5 (-64.8 to -70.9 dBc) reads 14 to
-20 dB above the transistors' (-79.6 and -86.9 dBc at the two twotone points), so you should not
-take IM5 from the model. The output noise floor is -154.0 to -154.5 dBm/Hz and the dynamic range
-105.2 to 108.6 dB over the nine points. The fault vr_ratio draws MPS with 100 fingers in place of
-225. At tt, 27 C it lowers VG2 by 0.37 V and OP1dB by 11.5 dB, and the model's IM3 reads -19.4 to
--21.2 dBc at all nine points in run M. signoff's faults check catches it on spec:im3_0dbm.
+The model agrees with the transistors. Its P1dB is within 0.057 dB of a transistor sweep it was
+never fitted on, and its IM3 is within 0.42 dB of the transistors' two-tone (-55.0 dBc at tt, 27 C;
+-47.4 dBc at ss, 85 C). The model's IM5 (-62.6 to -69.2 dBc) reads 8 to 17 dB above the transistors'
+(-70.7 and -81.9 dBc at the two twotone points), so you should not take IM5 from the model. The
+output noise floor is -153.9 to -155.0 dBm/Hz and the dynamic range 104.9 to 108.1 dB over the nine
+points. The fault vr_ratio draws MPS with 100 fingers in place of 225; in run W the model's IM3 reads
+-22.7 to -21.3 dBc with it at all nine points, and signoff's faults check catches it on
+spec:im3_0dbm.
 
 Not run: mismatch samples on the RF benches, and the transistor two-tone at the other seven corner
 points (doc/datasheet.md, Runs not made, has the whole list).
@@ -183,19 +189,20 @@ points (doc/datasheet.md, Runs not made, has the whole list).
 | `make typ` | the whole amplifier's S-parameters and power sweep at tt, 27 C (extracted core; about 2 minutes) |
 | `make corners` | every bench at every corner point, with the 30 mismatch samples |
 | `make stress` | device peaks at 1.98 V, 3 dB past P1dB, every corner point |
-| `make layout` | draw the core leaves into build/layout/ (seconds) |
-| `make extract` | extract them and reduce the netlists the benches use (seconds) |
+| `make layout` | draw pa_core, the three leaves placed and strapped, into build/layout/ and write spice/pa_core_straps.spice (seconds) |
+| `make extract` | extract pa_core and reduce the netlist the benches use (under a minute) |
 | `make core` | the layout, its extraction, the leaf benches, and sparam, psweep, quiescent and vg2_rail on the extracted core at tt |
-| `make model` | fit the model at tt, 27 C and print its spectra and figures (about 4 minutes a corner point in run M) |
+| `make model` | fit the model at tt, 27 C and print its spectra and figures |
 | `make twotone` | the transistors' two-tone at tt, 27 C beside the model's IM3 |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run signoff/thawstack.toml` in `build/signoff/thawstack` |
 | `make check` | the test command |
 
-`make check` is the test command, and CI runs it through `.ci/run`. It checks four things:
+`make check` is the test command, and CI runs it through `.ci/run`. It checks five things:
 - the committed netlists equal a rebuild from the schematics;
+- the committed strap include equals a redraw (straps-check);
 - the known-answer tests of the measurement code, the model, the datasheet generator and the
   extraction's reduction pass (pytest);
-- the layout builds and is extracted;
+- the layout builds and is extracted, with M2's ten instances kept (tests/test_extracted_devices.py);
 - `signoff run` ends SIGNOFF PASS or SIGNOFF OPEN for each configuration in `signoff/`
   (thawstack.toml, thawstack_core.toml).
 

@@ -301,3 +301,12 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   EXTBlock is a mask hint over rsil too. Vias of one cell over another's, and planes wider than 30 um
   (Slt.c), were redrawn the same day: the X straps of the two leaves sit 0.5 um apart joined on Metal3,
   and the planes are bars of at most 20 um.
+
+## F37. MLR of four fingers shorted NB to PG in the drawn bias
+- Seen: make extract after MLR became 34 um as four fingers of 8.5 um: signoff refused the
+  extraction of pa_core before any row ran (14 nets in the layout, 15 in the schematic; NB and PG
+  one net).
+- Cause: not traced. The straps and the Metal2 stubs of MLR and MCAS, listed from both GDS files,
+  show no crossing with a via; the short is below Metal2 or in the generator's gate ring.
+- Fix: MLR is three fingers of 11.3 um (the same 34 um); the extraction has all 15 nets, and LVS of
+  pa_bias and pa_core matches (signoff run signoff/thawstack_core.toml, SIGNOFF PASS).
