@@ -88,6 +88,6 @@ T {MB: M1's replica, 2 fingers of 8 um:\nM1 (700 um) idles at about 44 x IREF,\n
 T {RB, CB: rppd 1 x 3.2 um (0.9 kohm),\ncmim 70 x 70 um (7 pF): VB is 10 ohm\nat 2.4 GHz behind RG; 10-12 ns} 270 -80 0 0 0.25 0.25 {layer=4}
 T {MLR: 2.1 x MB, three 11.3 um fingers:\nabout 0.53 mA into the pmos mirror} 610 -270 0 0 0.25 0.25 {layer=4}
 T {MCAS: hv cascode, holds MLR's drain\nnear 0.3 V at any rail (lv <= 1.2 V)} 100 -370 0 0 0.25 0.25 {layer=4}
-T {MPD, MPS: lv pmos at L = 1 um, ratio 9 (about 4.8 mA), wide\nfor a low dropout: MPS in saturation at 0.21 V\n(ss, -40 C, 1.62 V), so VR ignores the rail} 300 -740 0 0 0.25 0.25 {layer=4}
+T {MPD, MPS: lv pmos at L = 1 um, ratio 9 (about 4.8 mA), wide\nfor a low dropout. At ss, -40 C, 1.62 V MPS has only\nabout 0.16 V (VG2 1.456 V), near its knee: VG2 moves\n54-75 mV between the rail's ends at ss (sign-off run\nof 2026-12-23 on 8a6ac06), 24-35 mV at tt and ff} 300 -740 0 0 0.25 0.25 {layer=4}
 T {MHR: M2's replica, one of its 300 um\nunits (30 fingers of 10 um): VR follows\nVgs2 over process and temperature} 900 -350 0 0 0.25 0.25 {layer=4}
 T {RLEVEL: rppd 10 x 3.3 um, about 93 ohm:\nsets the replica's source near X's idle\nwithin VG2 <= VDD - 0.19 V at 1.62 V; rppd\nfor its low TC; VR's output 110-150 ohm} 880 -210 0 0 0.25 0.25 {layer=4}

@@ -31,8 +31,9 @@ T {L1: coil_q10, 5.0 nH: series coil,
 resonates C(G) (1.15 pF) at 2.4 GHz} -120 -230 0 0 0.25 0.25 {layer=4}
 T {RS: rppd 20 um x 2.3 um, 33 ohm: series
 gate loss for Rollett K with the bonds as
-drawn (K >= 1.13, extracted, ss 85 C and
-ff -40 C); 33 ohm and not 37 for OP1dB at
+drawn (K >= 1.128 at the nine corner points,
+extracted, sign-off run of 2026-12-23 on
+8a6ac06); 33 ohm and not 37 for OP1dB at
 ss, 85 C; rppd, not rsil, since rsil drops
 30 % at ff, -40 C where K needs it and grows
 35 % at ss, 85 C where S21 does not}} 120 80 0 0 0.25 0.25 {layer=4}

@@ -47,7 +47,7 @@ def main(gds_dir, png):
     text_layer = layout.layer(63, 0)
     box = core.dbbox()
 
-    # Join leaves that overlap in x into one column in x are one column
+    # Join leaves that overlap in x into one column
     columns = []
     leaves = [(inst.dbbox(), inst.cell.name) for inst in core.each_inst() if inst.cell.name in LEAVES]
     for leaf, name in sorted(leaves, key=lambda item: item[0].left):
