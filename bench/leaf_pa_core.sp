@@ -1,6 +1,8 @@
 * pa_core bench
-* Feed 300 uA into IREF from the rail; hold D on the rail; VSSC on the core ground
-xcore g vb x d vg2 vr 0 0 iref vdd pa_core
+* Feed 300 uA into IREF from the rail; hold D on the rail; VSSC on the core ground; full power (EN high, LP low)
+xcore g vb x d vg2 vr 0 0 iref vdd en lp pa_core
+ven en 0 {vdd}
+vlp lp 0 0
 vdd vdd 0 {vdd}
 vd d vdd 0
 iref vdd iref 300u

@@ -188,8 +188,10 @@ vport1 emf 0 dc 0 ac 1
 rsrc emf rfin 50
 * the load is the next stage: its own noise is not the amplifier's
 rload rfout 0 50 noisy=0
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={{lscale}}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={{lscale}}
 vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vlp lp 0 0
 iref vdd iref 300u
 irg {rg_nodes[0]} {rg_nodes[1]} dc 0 ac 0
 irs {rs_nodes[0]} {rs_nodes[1]} dc 0 ac 0

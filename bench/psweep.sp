@@ -64,8 +64,10 @@ vport1 rfin emf dc 0 ac 1 portnum 1 z0 50
 * port 2: the 50 ohm load
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlp lp 0 0
 iref vdd iref 300u
 
 .options method=gear reltol=1e-4

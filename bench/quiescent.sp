@@ -4,8 +4,10 @@
 * Prints pq_mw (rail power, IREF counted: it is fed from the rail), iq_ma (the stack's current, read in
 * the drain choke), idd_ma (all rail current), x_idle_v (M1's drain to the core's own ground) and vg2_v.
 .include spice/thawstack_pa.spice
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlp lp 0 0
 iref vdd iref 300u
 rs rfin 0 50
 rl rfout 0 50

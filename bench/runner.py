@@ -119,8 +119,10 @@ bemf emf 0 v = v(env)*sin({2 * np.pi * F0:.15e}*time)
         """The amplifier between a 50 ohm source of EMF v(emf) and a 50 ohm load, and a transient run."""
         return f"""{source}rsrc emf rfin 50
 rload rfout 0 50
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={{lscale}}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={{lscale}}
 vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vlp lp 0 0
 iref vdd iref 300u
 .options method=gear reltol=1e-4
 .control

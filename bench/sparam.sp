@@ -3,8 +3,10 @@
 * s11_band_max_db (largest S11 over 2.4-2.5 GHz); writes thawstack_pa.s2p into the run folder.
 * The grid is 0.1 GHz + k x 25 MHz, so 2.4 and 2.5 GHz are grid points; the deck checks that.
 .include spice/thawstack_pa.spice
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlp lp 0 0
 * bias reference from the rail, so the rail source's current counts all of it
 iref vdd iref 300u
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -4,8 +4,10 @@
 * defaults for running by hand; signoff's own .param lines come after the deck and win
 .param vdd=1.8 lscale=1
 
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlp lp 0 0
 iref vdd iref 300u
 rs rfin 0 50
 rl rfout 0 50

@@ -4,90 +4,174 @@ K {}
 V {}
 S {}
 E {}
-T {pa_bias: replica bias of the stack} -300 -800 0 0 0.5 0.5 {layer=8}
-C {ipin.sym} -300 -500 0 0 {name=p1 lab=IREF sim_pinnumber=1}
-C {opin.sym} 1200 -110 0 0 {name=p2 lab=VB sim_pinnumber=2}
-C {iopin.sym} 1200 -400 0 0 {name=p3 lab=VR sim_pinnumber=3}
-C {iopin.sym} -300 -600 0 1 {name=p4 lab=VDD sim_pinnumber=4}
-C {iopin.sym} -300 60 0 1 {name=p5 lab=VSS sim_pinnumber=5}
-N -300 -600 550 -600 {lab=VDD}
-N 550 -600 850 -600 {lab=VDD}
-N -300 60 0 60 {lab=VSS}
-N 0 60 250 60 {lab=VSS}
-N 250 60 550 60 {lab=VSS}
-N 550 60 850 60 {lab=VSS}
-N -300 -500 0 -500 {lab=IREF}
-N 0 -500 0 -450 {lab=IREF}
-N 0 -500 480 -500 {lab=IREF}
-N 480 -500 480 -380 {lab=IREF}
-N 480 -380 530 -380 {lab=IREF}
-C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RCAS w=1u l=7u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=MB w=16u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 0 -390 0 -260 {lab=NB}
-N 0 -260 0 -230 {lab=NB}
-N 0 -260 -80 -260 {lab=NB}
-N -80 -260 -80 -200 {lab=NB}
-N -80 -200 -40 -200 {lab=NB}
-N 0 -260 250 -260 {lab=NB}
-N 250 -260 250 -230 {lab=NB}
-N 250 -260 480 -260 {lab=NB}
-N 480 -260 480 -200 {lab=NB}
-N 480 -200 530 -200 {lab=NB}
-N 0 -170 0 60 {lab=VSS}
-N 0 -200 40 -200 {lab=VSS}
-C {lab_pin.sym} 40 -200 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 -260 0 0 {name=l7 sig_type=std_logic lab=NB}
-C {sg13g2_pr/rppd.sym} 250 -200 0 0 {name=RB w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 250 -170 250 -110 {lab=VB}
-N 250 -110 250 -90 {lab=VB}
-N 250 -110 1200 -110 {lab=VB}
-C {sg13g2_pr/cap_cmim.sym} 250 -60 0 0 {name=CB model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-N 250 -30 250 60 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 530 -200 0 0 {name=MLR w=34u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 550 -170 550 60 {lab=VSS}
-N 550 -200 590 -200 {lab=VSS}
-C {lab_pin.sym} 590 -200 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 530 -380 0 0 {name=MCAS w=100u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 550 -350 550 -290 {lab=CM}
-N 550 -290 550 -230 {lab=CM}
-C {lab_pin.sym} 550 -290 0 1 {name=l8 sig_type=std_logic lab=CM}
-N 550 -380 590 -380 {lab=VSS}
-C {lab_pin.sym} 590 -380 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 570 -530 0 1 {name=MPD w=750u l=1u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 830 -530 0 0 {name=MPS w=6750u l=1u ng=225 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 550 -600 550 -560 {lab=VDD}
-N 850 -600 850 -560 {lab=VDD}
-N 550 -500 550 -450 {lab=PG}
-N 550 -450 550 -410 {lab=PG}
-N 590 -530 700 -530 {lab=PG}
-N 700 -530 810 -530 {lab=PG}
-N 700 -530 700 -480 {lab=PG}
-N 700 -480 700 -450 {lab=PG}
-N 700 -450 550 -450 {lab=PG}
-C {lab_pin.sym} 700 -480 0 1 {name=l9 sig_type=std_logic lab=PG}
-N 550 -530 510 -530 {lab=VDD}
-C {lab_pin.sym} 510 -530 0 0 {name=l4 sig_type=std_logic lab=VDD}
-N 850 -530 890 -530 {lab=VDD}
-C {lab_pin.sym} 890 -530 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 830 -300 0 0 {name=MHR w=300u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 850 -500 850 -400 {lab=VR}
-N 850 -400 850 -330 {lab=VR}
-N 850 -400 770 -400 {lab=VR}
-N 770 -400 770 -300 {lab=VR}
-N 770 -300 810 -300 {lab=VR}
-N 850 -400 1200 -400 {lab=VR}
-N 850 -300 890 -300 {lab=VSS}
-C {lab_pin.sym} 890 -300 0 1 {name=l6 sig_type=std_logic lab=VSS}
-N 850 -270 850 -230 {lab=XR}
-N 850 -230 850 -190 {lab=XR}
-C {lab_pin.sym} 850 -230 0 1 {name=l10 sig_type=std_logic lab=XR}
-C {sg13g2_pr/rppd.sym} 850 -160 0 0 {name=RLEVEL w=10u l=3.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 850 -130 850 60 {lab=VSS}
-T {RCAS: rppd 1 x 7 um, about 1.9 kohm: lifts IREF\nabout 0.57 V above NB to bias MCAS, so the\nmirror has no zero-current state} 30 -480 0 0 0.25 0.25 {layer=4}
-T {MB: M1's replica, 2 fingers of 8 um:\nM1 (700 um) idles at about 44 x IREF,\nIq about 13 mA, deep class AB for OP1dB\nat ss, 85 C} -300 -160 0 0 0.25 0.25 {layer=4}
-T {RB, CB: rppd 1 x 3.2 um (0.9 kohm),\ncmim 70 x 70 um (7 pF): VB is 10 ohm\nat 2.4 GHz behind RG; 10-12 ns} 270 -80 0 0 0.25 0.25 {layer=4}
-T {MLR: 2.1 x MB, three 11.3 um fingers:\nabout 0.53 mA into the pmos mirror} 610 -270 0 0 0.25 0.25 {layer=4}
-T {MCAS: hv cascode, holds MLR's drain\nnear 0.3 V at any rail (lv <= 1.2 V)} 100 -370 0 0 0.25 0.25 {layer=4}
-T {MPD, MPS: lv pmos at L = 1 um, ratio 9 (about 4.8 mA), wide\nfor a low dropout: MPS in saturation at 0.21 V\n(ss, -40 C, 1.62 V), so VR ignores the rail} 300 -740 0 0 0.25 0.25 {layer=4}
-T {MHR: M2's replica, one of its 300 um\nunits (30 fingers of 10 um): VR follows\nVgs2 over process and temperature} 900 -350 0 0 0.25 0.25 {layer=4}
-T {RLEVEL: rppd 10 x 3.3 um, about 93 ohm:\nsets the replica's source near X's idle\nwithin VG2 <= VDD - 0.19 V at 1.62 V; rppd\nfor its low TC; VR's output 110-150 ohm} 880 -210 0 0 0.25 0.25 {layer=4}
+T {pa_bias: replica bias of the stack, with the EN and LP switches} -300 -1100 0 0 0.5 0.5 {layer=8}
+C {ipin.sym} -300 -1000 0 0 {name=p1 lab=IREF sim_pinnumber=1}
+N -300 -1000 -240 -1000 {lab=IREF}
+C {lab_pin.sym} -240 -1000 0 1 {name=l1 sig_type=std_logic lab=IREF}
+C {opin.sym} -300 -940 0 0 {name=p2 lab=VB sim_pinnumber=2}
+N -300 -940 -240 -940 {lab=VB}
+C {lab_pin.sym} -240 -940 0 1 {name=l2 sig_type=std_logic lab=VB}
+C {iopin.sym} -300 -880 0 0 {name=p3 lab=VR sim_pinnumber=3}
+N -300 -880 -240 -880 {lab=VR}
+C {lab_pin.sym} -240 -880 0 1 {name=l3 sig_type=std_logic lab=VR}
+C {iopin.sym} -300 -820 0 0 {name=p4 lab=VDD sim_pinnumber=4}
+N -300 -820 -240 -820 {lab=VDD}
+C {lab_pin.sym} -240 -820 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {iopin.sym} -300 -760 0 0 {name=p5 lab=VSS sim_pinnumber=5}
+N -300 -760 -240 -760 {lab=VSS}
+C {lab_pin.sym} -240 -760 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {ipin.sym} -300 -700 0 0 {name=p6 lab=EN sim_pinnumber=6}
+N -300 -700 -240 -700 {lab=EN}
+C {lab_pin.sym} -240 -700 0 1 {name=l6 sig_type=std_logic lab=EN}
+C {ipin.sym} -300 -640 0 0 {name=p7 lab=LP sim_pinnumber=7}
+N -300 -640 -240 -640 {lab=LP}
+C {lab_pin.sym} -240 -640 0 1 {name=l7 sig_type=std_logic lab=LP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -900 0 0 {name=MENBAR_P w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -870 0 1 {name=l8 sig_type=std_logic lab=ENBAR}
+C {lab_pin.sym} -20 -900 0 0 {name=l9 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 -930 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -900 0 1 {name=l11 sig_type=std_logic lab=VDD}
+T {EN inverter, thick oxide:\nEN swings to the rail} 60 -950 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -640 0 0 {name=MENBAR_N w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -670 0 1 {name=l12 sig_type=std_logic lab=ENBAR}
+C {lab_pin.sym} -20 -640 0 0 {name=l13 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 -610 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -640 0 1 {name=l15 sig_type=std_logic lab=VSS}
+T {ENBAR drives the off switches} 60 -690 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -380 0 0 {name=MLPBAR_P w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -350 0 1 {name=l16 sig_type=std_logic lab=LPBAR}
+C {lab_pin.sym} -20 -380 0 0 {name=l17 sig_type=std_logic lab=LP}
+C {lab_pin.sym} 20 -410 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -380 0 1 {name=l19 sig_type=std_logic lab=VDD}
+T {LP inverter, thick oxide} 60 -430 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=MLPBAR_N w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -150 0 1 {name=l20 sig_type=std_logic lab=LPBAR}
+C {lab_pin.sym} -20 -120 0 0 {name=l21 sig_type=std_logic lab=LP}
+C {lab_pin.sym} 20 -90 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -120 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {LPBAR holds RLOW shorted} 60 -170 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 140 0 0 {name=MCLAMP w=100u l=0.45u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l24 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -20 140 0 0 {name=l25 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 110 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 140 0 1 {name=l27 sig_type=std_logic lab=VDD}
+T {EN low: IREF's pin clamped to VDD (about\n20 mV above it with 300 uA still applied):\nthe reference's own source then sits at the rail\nand an ideal one returns its current to the rail} 60 90 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPASS w=100u l=0.45u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l28 sig_type=std_logic lab=IR}
+C {lab_pin.sym} -20 400 0 0 {name=l29 sig_type=std_logic lab=ENBAR}
+C {lab_pin.sym} 20 370 0 1 {name=l30 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 400 0 1 {name=l31 sig_type=std_logic lab=IREF}
+T {EN low: opens the reference path; well on\nIREF, about 60 mV drop at 300 uA} 60 350 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RCAS w=1u l=7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 630 0 1 {name=l32 sig_type=std_logic lab=IR}
+C {lab_pin.sym} 0 690 0 1 {name=l33 sig_type=std_logic lab=NB}
+T {RCAS: about 1.9 kohm, lifts IR about 0.57 V\nabove NB to bias MCAS} 60 610 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -900 0 0 {name=MB w=16u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -930 0 1 {name=l34 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 400 -900 0 0 {name=l35 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 440 -870 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -900 0 1 {name=l37 sig_type=std_logic lab=VSS}
+T {MB: M1's replica, 2 x 8 um: M1 (700 um)\nidles at about 44 x IREF, Iq about 13.5 mA} 480 -950 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -640 0 0 {name=MSWITCH_B w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -670 0 1 {name=l38 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 400 -640 0 0 {name=l39 sig_type=std_logic lab=LP}
+C {lab_pin.sym} 440 -610 0 1 {name=l40 sig_type=std_logic lab=NB_LOW}
+C {lab_pin.sym} 440 -640 0 1 {name=l41 sig_type=std_logic lab=VSS}
+T {LP high: switches MB_LOW in} 480 -690 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -380 0 0 {name=MB_LOW w=48u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -410 0 1 {name=l42 sig_type=std_logic lab=NB_LOW}
+C {lab_pin.sym} 400 -380 0 0 {name=l43 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 440 -350 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -380 0 1 {name=l45 sig_type=std_logic lab=VSS}
+T {MB_LOW: LP replica width, MB + MB_LOW = 64 um:\nM1 idles at about 11 x IREF (3-4 mA)} 480 -430 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 420 -120 0 0 {name=RB w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -150 0 1 {name=l46 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 -90 0 1 {name=l47 sig_type=std_logic lab=VB}
+T {RB, CB: 0.9 kohm, 7 pF: VB is 10 ohm at\n2.4 GHz behind RG; 7-12 ns} 480 -170 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 420 140 0 0 {name=CB model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 110 0 1 {name=l48 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 420 170 0 1 {name=l49 sig_type=std_logic lab=VSS}
+T {} 480 90 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 400 0 0 {name=MOFF_VB w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 370 0 1 {name=l50 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 400 400 0 0 {name=l51 sig_type=std_logic lab=ENBAR}
+C {lab_pin.sym} 440 430 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 400 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {EN low: VB to VSS, sized with CB\nso that VB falls with VG2} 480 350 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 660 0 0 {name=MLR w=12.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 630 0 1 {name=l54 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 400 660 0 0 {name=l55 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 440 690 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 660 0 1 {name=l57 sig_type=std_logic lab=VSS}
+T {MLR: 0.8 x MB, about 0.19 mA into the pmos\nmirror: feed 1.67-1.98 mA over the corners} 480 610 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -900 0 0 {name=MSWITCH_LR w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -930 0 1 {name=l58 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 820 -900 0 0 {name=l59 sig_type=std_logic lab=LP}
+C {lab_pin.sym} 860 -870 0 1 {name=l60 sig_type=std_logic lab=CM_LOW}
+C {lab_pin.sym} 860 -900 0 1 {name=l61 sig_type=std_logic lab=VSS}
+T {LP high: switches MLR_LOW in} 900 -950 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -640 0 0 {name=MLR_LOW w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -670 0 1 {name=l62 sig_type=std_logic lab=CM_LOW}
+C {lab_pin.sym} 820 -640 0 0 {name=l63 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 860 -610 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 -640 0 1 {name=l65 sig_type=std_logic lab=VSS}
+T {MLR_LOW: keeps the LP feed near half the\nfull one (0.85-0.96 mA) while MB's share drops 4 x} 900 -690 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -380 0 0 {name=MCAS w=100u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -410 0 1 {name=l66 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 -380 0 0 {name=l67 sig_type=std_logic lab=IR}
+C {lab_pin.sym} 860 -350 0 1 {name=l68 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 860 -380 0 1 {name=l69 sig_type=std_logic lab=VSS}
+T {MCAS: hv cascode, holds CM near 0.3 V at any rail\n(lv <= 1.2 V); gate on IR, so EN low turns it off} 900 -430 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -120 0 0 {name=MPD w=400u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -90 0 1 {name=l70 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 -120 0 0 {name=l71 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 860 -150 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -120 0 1 {name=l73 sig_type=std_logic lab=VDD}
+T {MPD, MPS: hv pmos (rated with IREF absent and\nEN low, design review R27), ratio 10; MPS 4 mm\nat 1.8 mA saturates by about 0.1 V (ss, -40 C:\nat 0.19 V dropout 94 % of its current at 0.8 V)} 900 -170 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=MPS w=4000u l=0.5u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 170 0 1 {name=l74 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 820 140 0 0 {name=l75 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 860 110 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 140 0 1 {name=l77 sig_type=std_logic lab=VDD}
+T {MPS: the VR feed, 200 fingers of 20 um} 900 90 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=MOFF_PG w=10u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 430 0 1 {name=l78 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 400 0 0 {name=l79 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 860 370 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 400 0 1 {name=l81 sig_type=std_logic lab=VDD}
+T {EN low: MPS's gate to VDD, feed off} 900 350 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 660 0 0 {name=MHR w=50u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 630 0 1 {name=l82 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 860 690 0 1 {name=l84 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 860 660 0 1 {name=l85 sig_type=std_logic lab=VSS}
+T {MHR: M2's replica, five of its 10 um fingers:\nVR follows Vgs2 over process and temperature} 900 610 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 1260 -900 0 0 {name=RLEVEL w=10u l=9.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -930 0 1 {name=l86 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1260 -870 0 1 {name=l87 sig_type=std_logic lab=XLOW}
+T {RLEVEL: about 260 ohm: level shift for VG2\nabout 1.39 V at tt on MHR's 1.2 mA; with MHR's\n1/gm and R2, tau(VG2) 14-29 ns at full power} 1320 -950 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 1260 -640 0 0 {name=RLOW w=10u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -670 0 1 {name=l88 sig_type=std_logic lab=XLOW}
+C {lab_pin.sym} 1260 -610 0 1 {name=l89 sig_type=std_logic lab=VSS}
+T {RLOW: about 1.05 kohm, in series in LP only:\nholds VG2 near 1.2 V at tt on MHR's 0.3 mA;\ntau(VG2) 55-73 ns in LP} 1320 -690 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -380 0 0 {name=MSWITCH_LEVEL w=200u l=0.45u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -410 0 1 {name=l90 sig_type=std_logic lab=XLOW}
+C {lab_pin.sym} 1240 -380 0 0 {name=l91 sig_type=std_logic lab=LPBAR}
+C {lab_pin.sym} 1280 -350 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 -380 0 1 {name=l93 sig_type=std_logic lab=VSS}
+T {LP low: shorts RLOW; wide, so its Ron\n(a few ohm) adds little to the level shift} 1320 -430 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -120 0 0 {name=MOFF_VR w=40u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -150 0 1 {name=l94 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 1240 -120 0 0 {name=l95 sig_type=std_logic lab=ENBAR}
+C {lab_pin.sym} 1280 -90 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 -120 0 1 {name=l97 sig_type=std_logic lab=VSS}
+T {EN low: VR to VSS; VG2 falls with VB\n(order of fall and rise: see below)} 1320 -170 0 0 0.2 0.2 {layer=4}
+T {Order on EN (design review R32). Falling: VB and VG2 fall together, VB a little ahead
+(to 10 % in 11-18 ns against VG2's 17-28 ns, undriven): MPASS opens and MB with MOFF_VB
+discharges CB, while MOFF_PG stops the feed and MOFF_VR pulls VR and CG through R1. VG2 - VB
+then never grows (at most 6 mV), so X follows VG2 down as M1's current, and D's swing with it,
+falls. VB well ahead would lift M1's abs(Vgd) (X to VG2 - Vth2 under a swinging gate); VG2
+well ahead would lift M2's abs(Vgd) while D still swings. Rising: VB leads on its filter and
+VG2 follows on the feed (tau 14-29 ns, slewing CG at about 26 mV/ns): M1 conducts first with
+M2 still off, so X stays low and D does not swing until VG2 has risen. Off: every switch that
+EN or LP drives is thick oxide; no lv device keeps a rail across it.} 0 900 0 0 0.25 0.25 {layer=4}

@@ -42,7 +42,7 @@ ports() {
     case $1 in
         pa_cs_lv)     echo "G VB X VSS" ;;
         pa_cg_hv)     echo "X D VG2 VR VSS VSSC" ;;
-        pa_bias)      echo "IREF VB VR VDD VSS" ;;
+        pa_bias)      echo "IREF VB VR VDD VSS EN LP" ;;
         pa_match_in)  echo "RFIN G VSS" ;;
         pa_match_out) echo "D RFOUT VDD VSS" ;;
         *)            return 1 ;;

@@ -1,13 +1,13 @@
 * thawstack_pa: the whole amplifier. Hand-written top level.
-* Ports: RFIN RFOUT VDD VSS IREF; param lscale scales L_gnd, L_vdd and the drawn straps' inductance
+* Ports: RFIN RFOUT VDD VSS IREF EN LP (EN and LP straight to the core, no bond model); param lscale scales L_gnd, L_vdd and the drawn straps' inductance
 * (design review R4, R25). Internal nets probed by the benches: g x d vg2 vb vr vssi (core ground at
 * M1's sources, core side of the core ground strap), vssc.
 * pa_core (the drawn core: pa_cs_lv, pa_cg_hv, pa_bias) and coil_q10 are cells of the configuration.
 * The matches sit on chip beside the core and return to the core ground VSSI, as the core does.
 .include spice/pa_core_straps.spice
-.subckt thawstack_pa RFIN RFOUT VDD VSS IREF lscale=1
+.subckt thawstack_pa RFIN RFOUT VDD VSS IREF EN LP lscale=1
 XMI RFIN G VSSI pa_match_in
-XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI pa_core
+XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI EN LP pa_core
 XMO DO RFOUT VDDI VSSI pa_match_out
 * D strap, M2's drains to the choke's pin (drawn geometry, spice/pa_core_straps.spice)
 LD D DO {l_drain*lscale}
