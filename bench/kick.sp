@@ -6,18 +6,25 @@
 .include spice/thawstack_pa.spice
 
 * defaults for running by hand; signoff's own .param lines come after the deck and win
-.param vdd=1.8 lscale=1
+* lp is the mode: 0 full power, 1 low power (thawstack-pa architecture, Modes)
+.param vdd=1.8 lscale=1 lp=0
 
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
 iref vdd iref 300u
+* EN high from the bench rail; LP from the mode
+ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 rs rfin 0 50
 rl rfout 0 50
 
 * ---- kick timing --------------------------------------------------------------------------------
-* Settle for 320 ns, as the quiescent bench: over 10 x the slowest bias time constant that the
-* budget allows (tau(VG2) <= 30 ns), 25 x today's (RB x CB, 12 ns).
-.param tsettle=320n
+* Settle for over 10 x the slowest bias time constant that the mode's budget allows: full power
+* 320 ns, as the quiescent bench (tau(VG2) <= 30 ns; 25 x today's RB x CB, 12 ns), low power 1.1 us
+* (tau(VG2) <= 100 ns, design review R34).
+.param tsettle_full=320n
+.param tsettle_low=1.1u
+.param tsettle={tsettle_full + lp*(tsettle_low - tsettle_full)}
 * One kick each 30 ns: its late window ends before the next kick starts.
 .param tslot=30n
 .param tkx={tsettle}
@@ -36,13 +43,22 @@ ikg xpa.vssi xpa.vg2 pwl(0 0 {tkg} 0 {tkg+trise} {ipeak} {tkg+2*trise} 0)
 .options method=gear
 .save v(rfout) v(xpa.x) v(xpa.d) v(xpa.vg2) v(xpa.vssi)
 
+.csparam lp={lp} tsettle={tsettle} tslot={tslot}
 .control
 set num_threads=1
+
+* refuse a mode other than 0 or 1
+if lp <> 0 and lp <> 1
+  echo "kick: ERROR lp = $&lp, not 0 or 1"
+  quit 1
+end
 
 * tmax 1 ps, T/100 at 10 GHz: gear's own damping of a 10 GHz ring is then 0.034 dB/ns, 0.7 dB
 * over the late window's 20 ns. A lone Q = 300 ring at 10 GHz read 18.8 dB here against 18.2 dB
 * exact, and 23.1 dB at 2 ps; a Q = 60 ring at 2.4 GHz 21.7 dB against 21.8 dB at either step.
-tran 10p 410n 0 1p
+let tend = tsettle + 3*tslot
+echo "kick: lp = $&lp, settle $&tsettle s, run $&tend s"
+tran 10p $&tend 0 1p
 
 * ---- measure each kick ------------------------------------------------------------------------
 * First window: the kick's 20 ps and 2 ns after it, which holds the output match's delay (< 0.5 ns)
@@ -55,26 +71,47 @@ let x_size = abs(v(xpa.x) - v(xpa.vssi))
 let d_size = abs(v(xpa.d) - v(xpa.vssi))
 let vg2_size = abs(v(xpa.vg2) - v(xpa.vssi))
 
+* Place the windows on each kick's start
+let x_kick = tsettle
+let d_kick = tsettle + tslot
+let g_kick = tsettle + 2*tslot
+let quiet_from = x_kick - 20n
+let x_before_from = x_kick - 2n
+let x_first_to = x_kick + 2n
+let x_after_to = x_kick + 0.1n
+let x_late_from = x_kick + 20n
+let x_late_to = x_kick + 29n
+let d_before_from = d_kick - 2n
+let d_first_to = d_kick + 2n
+let d_after_to = d_kick + 0.1n
+let d_late_from = d_kick + 20n
+let d_late_to = d_kick + 29n
+let g_before_from = g_kick - 2n
+let g_first_to = g_kick + 2n
+let g_after_to = g_kick + 0.1n
+let g_late_from = g_kick + 20n
+let g_late_to = g_kick + 29n
+
 * Measure the quiet floor before the first kick
-meas tran quiet max rfout_size from=300n to=320n
+meas tran quiet max rfout_size from=$&quiet_from to=$&x_kick
 
 * Measure the X kick
-meas tran x_first max rfout_size from=320n to=322n
-meas tran x_late max rfout_size from=340n to=349n
-meas tran x_before avg x_size from=318n to=320n
-meas tran x_after max x_size from=320n to=320.1n
+meas tran x_first max rfout_size from=$&x_kick to=$&x_first_to
+meas tran x_late max rfout_size from=$&x_late_from to=$&x_late_to
+meas tran x_before avg x_size from=$&x_before_from to=$&x_kick
+meas tran x_after max x_size from=$&x_kick to=$&x_after_to
 
 * Measure the D kick
-meas tran d_first max rfout_size from=350n to=352n
-meas tran d_late max rfout_size from=370n to=379n
-meas tran d_before avg d_size from=348n to=350n
-meas tran d_after max d_size from=350n to=350.1n
+meas tran d_first max rfout_size from=$&d_kick to=$&d_first_to
+meas tran d_late max rfout_size from=$&d_late_from to=$&d_late_to
+meas tran d_before avg d_size from=$&d_before_from to=$&d_kick
+meas tran d_after max d_size from=$&d_kick to=$&d_after_to
 
 * Measure the VG2 kick
-meas tran g_first max rfout_size from=380n to=382n
-meas tran g_late max rfout_size from=400n to=409n
-meas tran g_before avg vg2_size from=378n to=380n
-meas tran g_after max vg2_size from=380n to=380.1n
+meas tran g_first max rfout_size from=$&g_kick to=$&g_first_to
+meas tran g_late max rfout_size from=$&g_late_from to=$&g_late_to
+meas tran g_before avg vg2_size from=$&g_before_from to=$&g_kick
+meas tran g_after max vg2_size from=$&g_kick to=$&g_after_to
 
 * Refuse to print when a measure found nothing
 * A failed meas keeps no value.

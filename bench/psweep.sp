@@ -2,12 +2,16 @@
 * The post script bench/psweep_post.py reads the three files this deck writes and prints the figures.
 .include spice/thawstack_pa.spice
 
-* Hold each step 7 x the slowest bias time constant (thawstack-pa design review, R9).
-* stress.py reads this one number too.
-.param tau_bias=12n
-
 * defaults for running by hand; signoff's own .param lines come after the deck and win
-.param vdd=1.8 lscale=1
+* lp is the mode: 0 full power, 1 low power (thawstack-pa architecture, Modes)
+.param vdd=1.8 lscale=1 lp=0
+
+* Hold each step 7 x the slowest bias time constant of the mode it runs in (thawstack-pa design
+* review, R9, R34): full power RB x CB (12 ns; tau(VG2) about 7 ns), low power the budget's ceiling
+* on tau(VG2), 100 ns. stress.py reads these two numbers too.
+.param tau_full=12n
+.param tau_low=100n
+.param tau_bias={tau_full + lp*(tau_low - tau_full)}
 
 .param f0=2.4e9
 .param tramp={2.5/f0}
@@ -21,9 +25,16 @@
 * Step coarsely from -35 dBm, >= 20 dB below the input P1dB (-6 to -2 dBm over the corners),
 * then in 1 dB steps from -11 to +5 dBm: within 3 dB of compression for an input P1dB from -8 to
 * +2 dBm, and 3 dB past it. The post script fails if P1dB falls outside what this schedule resolves.
-.param p01=-35 p02=-28 p03=-22 p04=-17 p05=-14 p06=-11 p07=-10 p08=-9 p09=-8 p10=-7
-.param p11=-6 p12=-5 p13=-4 p14=-3 p15=-2 p16=-1 p17=0 p18=1 p19=2 p20=3
-.param p21=4 p22=5
+* Low power shifts the whole schedule up by pshift_low: its gain expands under drive (class AB at a
+* few mA), so that it compresses near +8 dBm in (from -26 dBm, 1 dB steps from -2 to +14 dBm).
+* stress.py reads pshift_low too.
+.param pshift_low=9
+.param pshift={lp*pshift_low}
+.param p01={-35+pshift} p02={-28+pshift} p03={-22+pshift} p04={-17+pshift} p05={-14+pshift}
+.param p06={-11+pshift} p07={-10+pshift} p08={-9+pshift} p09={-8+pshift} p10={-7+pshift}
+.param p11={-6+pshift} p12={-5+pshift} p13={-4+pshift} p14={-3+pshift} p15={-2+pshift}
+.param p16={-1+pshift} p17={0+pshift} p18={1+pshift} p19={2+pshift} p20={3+pshift}
+.param p21={4+pshift} p22={5+pshift}
 .param nsteps=22
 .param tstop={nsteps*tstep}
 * the run goes one period past the last step's end, so that rounding of the stop time never cuts
@@ -64,13 +75,17 @@ vport1 rfin emf dc 0 ac 1 portnum 1 z0 50
 * port 2: the 50 ohm load
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
 iref vdd iref 300u
+* EN high from the bench rail; LP from the mode
+ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 
 .options method=gear reltol=1e-4
 
 * the schedule, handed to the control section from the same parameters
+.csparam lp={lp}
 .csparam f0={f0} tau_bias={tau_bias} tramp={tramp} thold={thold} tstep={tstep} nsteps={nsteps}
 .csparam tmax_tr={tmax_tr} tstop={tstop} tsim={tsim} vrail={vdd}
 .csparam p01={p01} p02={p02} p03={p03} p04={p04} p05={p05} p06={p06} p07={p07} p08={p08}
@@ -78,7 +93,12 @@ iref vdd iref 300u
 .csparam p17={p17} p18={p18} p19={p19} p20={p20} p21={p21} p22={p22}
 
 .control
-print vrail f0 tau_bias tramp thold tstep nsteps tmax_tr tstop > psweep_schedule.txt
+* refuse a mode other than 0 or 1
+if lp <> 0 and lp <> 1
+  echo "psweep: ERROR lp = $&lp, not 0 or 1"
+  quit 1
+end
+print lp vrail f0 tau_bias tramp thold tstep nsteps tmax_tr tstop > psweep_schedule.txt
 print p01 p02 p03 p04 p05 p06 p07 p08 p09 p10 p11 >> psweep_schedule.txt
 print p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 >> psweep_schedule.txt
 * .sp first, with every vector (the S-parameters are no node vectors, and a .save line in the

@@ -15,6 +15,7 @@ FINE_DB = 1.0           # steps <= 1 dB apart within 3 dB of compression (design
 FINE_SPAN_DB = 3.0
 BACKOFF_DB = 20.0       # first step >= 20 dB below P1dB (design review R7)
 PAST_DB = 3.0           # the sweep reaches 3 dB past P1dB
+POUT_RAIL_DBM = 0.0     # the output at which the rail power is read (thawstack-pa architecture, Modes; R31)
 HOLD_TAUS = 7.0         # each step held >= 7 x the slowest bias time constant (design review R9)
 MIN_RAMP_PERIODS = 2.0  # real edges: each step's ramp spans >= 2 periods
 
@@ -47,7 +48,7 @@ def read_named(path):
 
 def schedule(folder):
     named = read_named(folder / "psweep_schedule.txt")
-    need = ["vrail", "f0", "tau_bias", "tramp", "thold", "tstep", "nsteps"]
+    need = ["lp", "vrail", "f0", "tau_bias", "tramp", "thold", "tstep", "nsteps"]
     if absent := [name for name in need if name not in named]:
         raise BenchError(f"psweep_schedule.txt lacks {', '.join(absent)}")
     count = int(round(named["nsteps"]))
@@ -67,6 +68,12 @@ def schedule(folder):
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is not None and abs(float(vdd) - named["vrail"]) > 1e-9:
         raise BenchError(f"the deck ran at vdd = {named['vrail']} V, but SIGNOFF_VDD is {vdd}")
+    # Check the mode: the hold follows tau_bias of the mode that the deck ran in.
+    if named["lp"] not in (0.0, 1.0):
+        raise BenchError(f"psweep_schedule.txt: lp = {named['lp']}, not 0 or 1")
+    mode = os.environ.get("SIGNOFF_LP")
+    if mode is not None and float(mode) != named["lp"]:
+        raise BenchError(f"the deck ran at lp = {named['lp']:g}, but SIGNOFF_LP is {mode}")
     return named
 
 
@@ -99,7 +106,7 @@ def main(folder):
         s11.append(20 * math.log10(max(abs(gamma), 1e-6)))
 
     print(f"# psweep: {count} steps at {f / 1e9:g} GHz, vdd = {plan['vrail']:g} V, ramp {plan['tramp'] * 1e9:.3g} ns, "
-          f"hold {plan['thold'] * 1e9:.3g} ns (7 x tau_bias = {plan['tau_bias'] * 1e9:.3g} ns); last {PERIODS} periods of each")
+          f"lp = {plan['lp']:g}, hold {plan['thold'] * 1e9:.3g} ns (7 x tau_bias = {plan['tau_bias'] * 1e9:.3g} ns); last {PERIODS} periods of each")
     print("# step  pin_dBm  pout_dBm  gain_dB  s11_dB  idd_mA  pae_%   V(G)_V  V(VG2)_V  dIdd_%  dVG_mV  dVG2_mV  settled")
     for step, match in zip(steps, s11):
         d = step.drift
@@ -132,6 +139,18 @@ def main(folder):
             f"step {s.index} ({s.pin_dbm:.2f} dBm): {', '.join(s.drift.reasons)}" for s in refused)
             + ": hold the steps longer (tau_bias in bench/psweep.sp) or settle the bias faster")
 
+    # Read the rail power at 0 dBm output between the first two settled steps that bracket it, linear in
+    # the output's amplitude: a class-AB stage's mean current rises about as its fundamental does.
+    cross = [k for k in range(1, count) if steps[k - 1].pout_dbm <= POUT_RAIL_DBM < steps[k].pout_dbm]
+    if not cross:
+        raise BenchError(f"no two steps bracket {POUT_RAIL_DBM:g} dBm output: the rail power there is not measured")
+    below, above = steps[cross[0] - 1], steps[cross[0]]
+    if not (below.drift.settled and above.drift.settled):
+        raise BenchError(f"unsettled step(s) {below.index}, {above.index} bracket {POUT_RAIL_DBM:g} dBm output (design review R9)")
+    amplitude = [math.sqrt(rfmeas.watts(level)) for level in (below.pout_dbm, POUT_RAIL_DBM, above.pout_dbm)]
+    share = (amplitude[1] - amplitude[0]) / (amplitude[2] - amplitude[0])
+    pdc_out0_w = below.pdc_w + share * (above.pdc_w - below.pdc_w)
+
     print(f"# P1dB between steps {found.below + 1} and {found.above + 1}; peak gain at step {found.peak + 1}; "
           f"S21 at 2.4 GHz (.sp) = {s21['s21_db']:.3f} dB")
     print(f"op1db_dbm = {found.op1db_dbm:.4f}")
@@ -142,6 +161,7 @@ def main(folder):
     print(f"psat_dbm = {found.psat_dbm:.4f}")
     print(f"gain_ss_error_db = {abs(found.gain_ss_db - s21['s21_db']):.4f}")
     print(f"ref_backoff_db = {found.ip1db_dbm - steps[0].pin_dbm:.4f}")
+    print(f"pdc_out0dbm_mw = {pdc_out0_w * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -36,16 +36,45 @@ def spice_number(text):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
-def tau_bias():
-    """The slowest bias time constant, from its one definition at the top of bench/psweep.sp (design review R9)."""
+def tau_bias(lp=0):
+    """The slowest bias time constant of mode lp (0 full power, 1 low power), from its one definition at the
+    top of bench/psweep.sp (design review R9, R34)."""
     deck = ROOT / "bench" / "psweep.sp"
-    found = re.findall(r"(?im)^\.param\s+tau_bias\s*=\s*(\S+)\s*$", deck.read_text())
+    name = {0: "tau_full", 1: "tau_low"}.get(lp)
+    if name is None:
+        raise BenchError(f"lp = {lp} is no mode (0 or 1)")
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", deck.read_text())
     if len(found) != 1:
-        raise BenchError(f"{deck} must define tau_bias once as '.param tau_bias=VALUE' (found {len(found)})")
+        raise BenchError(f"{deck} must define {name} once as '.param {name}=VALUE' (found {len(found)})")
     value = spice_number(found[0])
     if not 1e-10 < value < 1e-6:
-        raise BenchError(f"tau_bias = {value} s in {deck} is not a bias time constant")
+        raise BenchError(f"{name} = {value} s in {deck} is not a bias time constant")
     return value
+
+
+def schedule_shift_db(lp=0):
+    """How far the mode's power sweeps sit above full power's, from pshift_low in bench/psweep.sp."""
+    if lp not in (0, 1):
+        raise BenchError(f"lp = {lp} is no mode (0 or 1)")
+    deck = ROOT / "bench" / "psweep.sp"
+    found = re.findall(r"(?im)^\.param\s+pshift_low\s*=\s*(\S+)\s*$", deck.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{deck} must define pshift_low once as '.param pshift_low=VALUE' (found {len(found)})")
+    return lp * spice_number(found[0])
+
+
+def mode():
+    """The mode that signoff gives as the deck parameter lp; absent, full power (the corners give none)."""
+    text = os.environ.get("SIGNOFF_LP")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_LP = '{text}' is not a number") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_LP = {text}: lp is 0 or 1")
+    return int(value)
 
 
 def stair(levels_dbm, hold):
@@ -72,6 +101,7 @@ class Runner:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.lp = mode()
         self.amplifier = ROOT / "spice" / "thawstack_pa.spice"
         for path in (self.header, self.netlist, self.amplifier):
             if not path.is_file():
@@ -96,7 +126,7 @@ class Runner:
     def includes(self, title, writer):
         """A deck's first lines: its title, signoff's header and netlist, and the amplifier."""
         return f"""* {title}
-* written by {writer}; models, temperature, vdd and lscale come from signoff's header
+* written by {writer}; models, temperature, vdd and lscale come from signoff's header; mode lp = {self.lp}
 .include "{self.header}"
 .include "{self.netlist}"
 .include "{self.amplifier}"
@@ -119,9 +149,11 @@ bemf emf 0 v = v(env)*sin({2 * np.pi * F0:.15e}*time)
         """The amplifier between a 50 ohm source of EMF v(emf) and a 50 ohm load, and a transient run."""
         return f"""{source}rsrc emf rfin 50
 rload rfout 0 50
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={{lscale}}
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={{lscale}}
 vdd vdd 0 {{vdd}}
 iref vdd iref 300u
+ven en 0 {{vdd}}
+vlp lp 0 {{{self.lp}*vdd}}
 .options method=gear reltol=1e-4
 .control
 save {' '.join(saves)}

@@ -2,9 +2,17 @@
 * Prints s21_db (at 2.4 GHz), k_min and delta_max (Rollett K and |Delta| over 0.1-10 GHz),
 * s11_band_max_db (largest S11 over 2.4-2.5 GHz); writes thawstack_pa.s2p into the run folder.
 * The grid is 0.1 GHz + k x 25 MHz, so 2.4 and 2.5 GHz are grid points; the deck checks that.
+* The mode comes from the deck parameter lp: 0 full power, 1 low power (thawstack-pa architecture, Modes).
 .include spice/thawstack_pa.spice
-xpa rfin rfout vdd 0 iref thawstack_pa lscale={lscale}
+
+* defaults for running by hand; signoff's own .param lines come after the deck and win
+.param vdd=1.8 lscale=1 lp=0
+
+xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
+* EN high from the bench rail; LP from the mode
+ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 * bias reference from the rail, so the rail source's current counts all of it
 iref vdd iref 300u
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -9,7 +9,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import rfmeas  # noqa: E402
-from runner import F0, RAMP, T0, BenchError, Runner, serve, stair, tau_bias  # noqa: E402
+from runner import F0, RAMP, T0, BenchError, Runner, schedule_shift_db, serve, stair, tau_bias  # noqa: E402
 
 PERIODS = 10                    # DFT and drift windows
 SWEEP_DBM = [-35.0, -28.0, -22.0, -17.0, -13.0, -10.0] + [float(p) for p in range(-9, 4)]  # 1 dB steps -9 .. +3 dBm
@@ -17,15 +17,15 @@ STRESS_PAST_DB = 3.0            # the stress step: 3 dB past the input P1dB
 BELOW_DB = 1.0                  # the step below it, as in the sweep's 1 dB spacing
 
 
-def sweep(runner, hold):
+def sweep(runner, hold, levels):
     """Step 1: this corner's input P1dB, with the project's one definition."""
-    points, ends = stair(SWEEP_DBM, hold)
+    points, ends = stair(levels, hold)
     tstop = ends[-1] + T0
     saves = ["v(emf)", "v(rfout)", "i(vdd)", "v(xpa.g)", "v(xpa.vg2)"]
     runner.deck("sweep", "stress step 1: power sweep for this corner's input P1dB", points, tstop, T0 / 100, saves)
     wave = runner.run("sweep", saves, tstop)
     steps = []
-    for k, (level, end) in enumerate(zip(SWEEP_DBM, ends), start=1):
+    for k, (level, end) in enumerate(zip(levels, ends), start=1):
         step = rfmeas.measure_step(k, wave["time"], wave["v(emf)"], wave["v(rfout)"], -wave["i(vdd)"],
                                    wave["v(xpa.g)"], wave["v(xpa.vg2)"], F0, end, runner.vdd, PERIODS)
         if abs(step.pin_dbm - level) > 0.05:
@@ -89,10 +89,13 @@ def stress(runner, hold, pst):
 
 def main():
     runner = Runner()
-    hold = 7 * tau_bias()
+    # Hold each step 7 x the slowest bias time constant of the mode it runs in (design review R9, R34).
+    hold = 7 * tau_bias(runner.lp)
     print(f"# stress at vdd = {runner.vdd:g} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-          f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C; hold {hold * 1e9:.3g} ns = 7 x tau_bias")
-    ip1db, backoff = sweep(runner, hold)
+          f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C, lp = {runner.lp}; hold {hold * 1e9:.3g} ns = 7 x tau_bias")
+    # Shift the sweep with the mode, as bench/psweep.sp does.
+    levels = [level + schedule_shift_db(runner.lp) for level in SWEEP_DBM]
+    ip1db, backoff = sweep(runner, hold, levels)
     pst = ip1db + STRESS_PAST_DB
     worst = stress(runner, hold, pst)
     for key, value in worst.items():

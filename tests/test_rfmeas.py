@@ -254,7 +254,7 @@ def write_run(folder, refuse_step=None, gain_lin=6.0, count=None, s21_db=None):
     tau, tramp = 1.25e-9, 2.5 * T0
     thold = 7 * tau
     tstep = tramp + thold
-    lines = [f"vrail = 1.8", f"f0 = {F0}", f"tau_bias = {tau}", f"tramp = {tramp}", f"thold = {thold}",
+    lines = [f"lp = 0", f"vrail = 1.8", f"f0 = {F0}", f"tau_bias = {tau}", f"tramp = {tramp}", f"thold = {thold}",
              f"tstep = {tstep}", f"nsteps = {len(levels)}", f"tmax_tr = {T0 / 50}", f"tstop = {len(levels) * tstep}"]
     lines += [f"p{k:02d} = {p}" for k, p in enumerate(levels, start=1)]
     (folder / "psweep_schedule.txt").write_text("\n".join(lines) + "\n")
@@ -310,7 +310,7 @@ def test_psweep_post_figures_of_a_tanh_stage(tmp_path):
     assert figures["pae_p1db_pct"] == pytest.approx(pae, rel=0.02)
     assert figures["ref_backoff_db"] == pytest.approx(ip1db + 35.0, abs=0.05)
     assert set(figures) == {"op1db_dbm", "ip1db_dbm", "pae_p1db_pct", "gain_ss_db", "gain_expansion_db",
-                            "psat_dbm", "gain_ss_error_db", "ref_backoff_db"}
+                            "psat_dbm", "gain_ss_error_db", "ref_backoff_db", "pdc_out0dbm_mw"}
 
 
 def test_psweep_post_fails_on_a_needed_unsettled_step(tmp_path):
