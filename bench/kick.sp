@@ -11,7 +11,7 @@
 
 xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
-iref vdd iref 300u
+iref vdd iref 100u
 * EN high from the bench rail; LP from the mode
 ven en 0 {vdd}
 vlp lp 0 {lp*vdd}

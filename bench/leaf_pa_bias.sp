@@ -1,11 +1,11 @@
 * pa_bias leaf bench
-* Feed 300 uA into IREF; load VR with 1 kohm, twice the divider's 2 kohm load; full power (EN high, LP low)
+* Feed 100 uA into IREF; load VR with 20 kohm, twice the divider's 40 kohm load; full power (EN high, LP low)
 xbias iref vb vr vdd 0 en lp pa_bias
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vlp lp 0 0
-iref vdd iref 300u
-rload vr 0 1k
+iref vdd iref 100u
+rload vr 0 20k
 .save v(vb) v(vr)
 .control
 set num_threads=1

@@ -1,11 +1,11 @@
 * pa_core bench
-* Feed 300 uA into IREF from the rail; hold D on the rail; VSSC on the core ground; full power (EN high, LP low)
+* Feed 100 uA into IREF from the rail; hold D on the rail; VSSC on the core ground; full power (EN high, LP low)
 xcore g vb x d vg2 vr 0 0 iref vdd en lp pa_core
 ven en 0 {vdd}
 vlp lp 0 0
 vdd vdd 0 {vdd}
 vd d vdd 0
-iref vdd iref 300u
+iref vdd iref 100u
 .save v(vg2) v(vb) v(x) i(vd)
 .control
 set num_threads=1

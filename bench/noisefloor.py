@@ -192,7 +192,7 @@ xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={{lscale}}
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vlp lp 0 0
-iref vdd iref 300u
+iref vdd iref 100u
 irg {rg_nodes[0]} {rg_nodes[1]} dc 0 ac 0
 irs {rs_nodes[0]} {rs_nodes[1]} dc 0 ac 0
 im1 {m1_nodes[0]} {m1_nodes[1]} dc 0 ac 0

@@ -10,7 +10,7 @@
 * review, R9, R34): full power RB x CB (12 ns; tau(VG2) about 7 ns), low power the budget's ceiling
 * on tau(VG2), 100 ns. stress.py reads these two numbers too.
 .param tau_full=12n
-.param tau_low=100n
+.param tau_low=30n
 .param tau_bias={tau_full + lp*(tau_low - tau_full)}
 
 .param f0=2.4e9
@@ -77,7 +77,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={lscale}
 vdd vdd 0 {vdd}
-iref vdd iref 300u
+iref vdd iref 100u
 * EN high from the bench rail; LP from the mode
 ven en 0 {vdd}
 vlp lp 0 {lp*vdd}

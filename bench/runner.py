@@ -151,7 +151,7 @@ bemf emf 0 v = v(env)*sin({2 * np.pi * F0:.15e}*time)
 rload rfout 0 50
 xpa rfin rfout vdd 0 iref en lp thawstack_pa lscale={{lscale}}
 vdd vdd 0 {{vdd}}
-iref vdd iref 300u
+iref vdd iref 100u
 ven en 0 {{vdd}}
 vlp lp 0 {{{self.lp}*vdd}}
 .options method=gear reltol=1e-4

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vlp lp 0 {lp*vdd}
 * bias reference from the rail, so the rail source's current counts all of it
-iref vdd iref 300u
+iref vdd iref 100u
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control

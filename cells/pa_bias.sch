@@ -49,41 +49,41 @@ C {lab_pin.sym} 20 -150 0 1 {name=l20 sig_type=std_logic lab=LPBAR}
 C {lab_pin.sym} -20 -120 0 0 {name=l21 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 20 -90 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -120 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {LPBAR holds RLOW shorted} 60 -170 0 0 0.2 0.2 {layer=4}
+T {LPBAR low in LP: MSWITCH_R on} 60 -170 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 140 0 0 {name=MCLAMP w=100u l=0.45u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l24 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -20 140 0 0 {name=l25 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 110 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 140 0 1 {name=l27 sig_type=std_logic lab=VDD}
-T {EN low: IREF's pin clamped to VDD (about\n20 mV above it with 300 uA still applied):\nthe reference's own source then sits at the rail\nand an ideal one returns its current to the rail} 60 90 0 0 0.2 0.2 {layer=4}
+T {EN low: IREF's pin clamped to VDD (a few mV\nabove it with 100 uA still applied): the\nreference's own source then sits at the rail\nand an ideal one returns its current to the rail} 60 90 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPASS w=100u l=0.45u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l28 sig_type=std_logic lab=IR}
 C {lab_pin.sym} -20 400 0 0 {name=l29 sig_type=std_logic lab=ENBAR}
 C {lab_pin.sym} 20 370 0 1 {name=l30 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 400 0 1 {name=l31 sig_type=std_logic lab=IREF}
-T {EN low: opens the reference path; well on\nIREF, about 60 mV drop at 300 uA} 60 350 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RCAS w=1u l=7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {EN low: opens the reference path; well on\nIREF} 60 350 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RCAS w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 630 0 1 {name=l32 sig_type=std_logic lab=IR}
 C {lab_pin.sym} 0 690 0 1 {name=l33 sig_type=std_logic lab=NB}
-T {RCAS: about 1.9 kohm, lifts IR about 0.57 V\nabove NB to bias MCAS} 60 610 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -900 0 0 {name=MB w=16u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {RCAS: about 5.5 kohm, lifts IR about 0.55 V\nabove NB on IREF's 100 uA to bias MCAS} 60 610 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -900 0 0 {name=MB w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -930 0 1 {name=l34 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 400 -900 0 0 {name=l35 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 440 -870 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -900 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {MB: M1's replica, 2 x 8 um: M1 (700 um)\nidles at about 44 x IREF, Iq about 13.5 mA} 480 -950 0 0 0.2 0.2 {layer=4}
+T {MB: M1's replica, one 6 um finger: M1 (700 um)\nidles at about 130 x IREF, Iq about 13 mA at tt} 480 -950 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -640 0 0 {name=MSWITCH_B w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -670 0 1 {name=l38 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 400 -640 0 0 {name=l39 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 440 -610 0 1 {name=l40 sig_type=std_logic lab=NB_LOW}
 C {lab_pin.sym} 440 -640 0 1 {name=l41 sig_type=std_logic lab=VSS}
 T {LP high: switches MB_LOW in} 480 -690 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -380 0 0 {name=MB_LOW w=48u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -380 0 0 {name=MB_LOW w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -410 0 1 {name=l42 sig_type=std_logic lab=NB_LOW}
 C {lab_pin.sym} 400 -380 0 0 {name=l43 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 440 -350 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -380 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {MB_LOW: LP replica width, MB + MB_LOW = 64 um:\nM1 idles at about 11 x IREF (3-4 mA)} 480 -430 0 0 0.2 0.2 {layer=4}
+T {MB_LOW: LP's extra replica width, MB + MB_LOW\n= 18 um: M1 idles at about 4.9 mA at tt, the\nleast that holds S21 >= 6 dB at ss, 85 C} 480 -430 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/rppd.sym} 420 -120 0 0 {name=RB w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -150 0 1 {name=l46 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 420 -90 0 1 {name=l47 sig_type=std_logic lab=VB}
@@ -91,87 +91,97 @@ T {RB, CB: 0.9 kohm, 7 pF: VB is 10 ohm at\n2.4 GHz behind RG; 7-12 ns} 480 -170
 C {sg13g2_pr/cap_cmim.sym} 420 140 0 0 {name=CB model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 110 0 1 {name=l48 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 420 170 0 1 {name=l49 sig_type=std_logic lab=VSS}
-T {} 480 90 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 400 0 0 {name=MOFF_VB w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 370 0 1 {name=l50 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 400 400 0 0 {name=l51 sig_type=std_logic lab=ENBAR}
 C {lab_pin.sym} 440 430 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 400 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {EN low: VB to VSS, sized with CB\nso that VB falls with VG2} 480 350 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 660 0 0 {name=MLR w=12.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 660 0 0 {name=MLR w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 630 0 1 {name=l54 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 400 660 0 0 {name=l55 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 440 690 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 660 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {MLR: 0.8 x MB, about 0.19 mA into the pmos\nmirror: feed 1.67-1.98 mA over the corners} 480 610 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 -900 0 0 {name=MSWITCH_LR w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -930 0 1 {name=l58 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 820 -900 0 0 {name=l59 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 860 -870 0 1 {name=l60 sig_type=std_logic lab=CM_LOW}
+T {MLR: 1.3 x MB, about 0.12 mA into the pmos\nmirror at full power; a third of it in LP} 480 610 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -900 0 0 {name=MCAS w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -930 0 1 {name=l58 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 -900 0 0 {name=l59 sig_type=std_logic lab=IR}
+C {lab_pin.sym} 860 -870 0 1 {name=l60 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 860 -900 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {LP high: switches MLR_LOW in} 900 -950 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -640 0 0 {name=MLR_LOW w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -670 0 1 {name=l62 sig_type=std_logic lab=CM_LOW}
-C {lab_pin.sym} 820 -640 0 0 {name=l63 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 860 -610 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 -640 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {MLR_LOW: keeps the LP feed near half the\nfull one (0.85-0.96 mA) while MB's share drops 4 x} 900 -690 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 -380 0 0 {name=MCAS w=100u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -410 0 1 {name=l66 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 820 -380 0 0 {name=l67 sig_type=std_logic lab=IR}
-C {lab_pin.sym} 860 -350 0 1 {name=l68 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 860 -380 0 1 {name=l69 sig_type=std_logic lab=VSS}
-T {MCAS: hv cascode, holds CM near 0.3 V at any rail\n(lv <= 1.2 V); gate on IR, so EN low turns it off} 900 -430 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -120 0 0 {name=MPD w=400u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 -90 0 1 {name=l70 sig_type=std_logic lab=PG}
+T {MCAS: hv cascode, holds CM low at any rail\n(lv <= 1.2 V); gate on IR, so EN low turns it off} 900 -950 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -640 0 0 {name=MPD w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -610 0 1 {name=l62 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 -640 0 0 {name=l63 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 860 -670 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -640 0 1 {name=l65 sig_type=std_logic lab=VDD}
+T {MPD: the pmos mirror's diode, hv (rated with\nIREF absent and EN low, design review R27);\n1 uA/um, so its copies saturate by about 0.1 V} 900 -690 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -380 0 0 {name=MOFF_PG w=10u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -350 0 1 {name=l66 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 -380 0 0 {name=l67 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 860 -410 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -380 0 1 {name=l69 sig_type=std_logic lab=VDD}
+T {EN low: the mirror's gate to VDD, every feed off} 900 -430 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -120 0 0 {name=MPS w=720u l=0.5u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -90 0 1 {name=l70 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 820 -120 0 0 {name=l71 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 860 -150 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -120 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {MPD, MPS: hv pmos (rated with IREF absent and\nEN low, design review R27), ratio 10; MPS 4 mm\nat 1.8 mA saturates by about 0.1 V (ss, -40 C:\nat 0.19 V dropout 94 % of its current at 0.8 V)} 900 -170 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=MPS w=4000u l=0.5u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 170 0 1 {name=l74 sig_type=std_logic lab=VR}
+T {MPS: 6 x MPD, the follower's current, about 0.7 mA\nat full power and 0.25 mA in LP (it scales with\nMB's share); sets gm of MFOL and so tau(VG2)} 900 -170 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=MPSR w=80u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 170 0 1 {name=l74 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 820 140 0 0 {name=l75 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 860 110 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 140 0 1 {name=l77 sig_type=std_logic lab=VDD}
-T {MPS: the VR feed, 200 fingers of 20 um} 900 90 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=MOFF_PG w=10u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 430 0 1 {name=l78 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 820 400 0 0 {name=l79 sig_type=std_logic lab=EN}
+T {MPSR: 0.67 x MPD, the replica's feed, about 0.1 mA} 900 90 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=MPSR_LOW w=160u l=0.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 430 0 1 {name=l78 sig_type=std_logic lab=RL}
+C {lab_pin.sym} 820 400 0 0 {name=l79 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 860 370 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 400 0 1 {name=l81 sig_type=std_logic lab=VDD}
-T {EN low: MPS's gate to VDD, feed off} 900 350 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 660 0 0 {name=MHR w=50u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 630 0 1 {name=l82 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 860 690 0 1 {name=l84 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 860 660 0 1 {name=l85 sig_type=std_logic lab=VSS}
-T {MHR: M2's replica, five of its 10 um fingers:\nVR follows Vgs2 over process and temperature} 900 610 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1260 -900 0 0 {name=RLEVEL w=10u l=9.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 -930 0 1 {name=l86 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1260 -870 0 1 {name=l87 sig_type=std_logic lab=XLOW}
-T {RLEVEL: about 260 ohm: level shift for VG2\nabout 1.39 V at tt on MHR's 1.2 mA; with MHR's\n1/gm and R2, tau(VG2) 14-29 ns at full power} 1320 -950 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1260 -640 0 0 {name=RLOW w=10u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 -670 0 1 {name=l88 sig_type=std_logic lab=XLOW}
-C {lab_pin.sym} 1260 -610 0 1 {name=l89 sig_type=std_logic lab=VSS}
-T {RLOW: about 1.05 kohm, in series in LP only:\nholds VG2 near 1.2 V at tt on MHR's 0.3 mA;\ntau(VG2) 55-73 ns in LP} 1320 -690 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -380 0 0 {name=MSWITCH_LEVEL w=200u l=0.45u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -410 0 1 {name=l90 sig_type=std_logic lab=XLOW}
-C {lab_pin.sym} 1240 -380 0 0 {name=l91 sig_type=std_logic lab=LPBAR}
-C {lab_pin.sym} 1280 -350 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 -380 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {LP low: shorts RLOW; wide, so its Ron\n(a few ohm) adds little to the level shift} 1320 -430 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -120 0 0 {name=MOFF_VR w=40u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -150 0 1 {name=l94 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 1240 -120 0 0 {name=l95 sig_type=std_logic lab=ENBAR}
-C {lab_pin.sym} 1280 -90 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 -120 0 1 {name=l97 sig_type=std_logic lab=VSS}
-T {EN low: VR to VSS; VG2 falls with VB\n(order of fall and rise: see below)} 1320 -170 0 0 0.2 0.2 {layer=4}
-T {Order on EN (design review R32). Falling: VB and VG2 fall together, VB a little ahead
-(to 10 % in 11-18 ns against VG2's 17-28 ns, undriven): MPASS opens and MB with MOFF_VB
-discharges CB, while MOFF_PG stops the feed and MOFF_VR pulls VR and CG through R1. VG2 - VB
-then never grows (at most 6 mV), so X follows VG2 down as M1's current, and D's swing with it,
-falls. VB well ahead would lift M1's abs(Vgd) (X to VG2 - Vth2 under a swinging gate); VG2
-well ahead would lift M2's abs(Vgd) while D still swings. Rising: VB leads on its filter and
-VG2 follows on the feed (tau 14-29 ns, slewing CG at about 26 mV/ns): M1 conducts first with
+T {MPSR_LOW: 2 x MPSR, switched in by LP, keeps\nthe replica's feed while MLR's current drops 3 x} 900 350 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 660 0 0 {name=MSWITCH_R w=20u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 690 0 1 {name=l82 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=LPBAR}
+C {lab_pin.sym} 860 630 0 1 {name=l84 sig_type=std_logic lab=RL}
+C {lab_pin.sym} 860 660 0 1 {name=l85 sig_type=std_logic lab=VDD}
+T {LP high: MPSR_LOW into REF} 900 610 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -900 0 0 {name=MHR w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -930 0 1 {name=l86 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1240 -900 0 0 {name=l87 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1280 -870 0 1 {name=l88 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1280 -900 0 1 {name=l89 sig_type=std_logic lab=VSS}
+T {MHR: M2's replica, two of its 10 um fingers at\nabout M2's idle current density: REF follows\nVgs2 over process and temperature} 1320 -950 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 1260 -640 0 0 {name=RLEVEL w=1u l=33u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -670 0 1 {name=l90 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1260 -610 0 1 {name=l91 sig_type=std_logic lab=VSS}
+T {RLEVEL: about 8.6 kohm: X's level, about 0.5 V\non the replica's 0.08 mA; VG2 about 1.4 V at tt} 1320 -690 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -380 0 0 {name=MPR w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -350 0 1 {name=l92 sig_type=std_logic lab=G0}
+C {lab_pin.sym} 1240 -380 0 0 {name=l93 sig_type=std_logic lab=G0}
+C {lab_pin.sym} 1280 -410 0 1 {name=l94 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1280 -380 0 1 {name=l95 sig_type=std_logic lab=REF}
+T {MPR: MFOL's replica at its density (1 uA/um):\nG0 sits one pmos Vgs under REF; own well on REF} 1320 -430 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 1260 -120 0 0 {name=RSINK w=1u l=180u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -150 0 1 {name=l96 sig_type=std_logic lab=G0}
+C {lab_pin.sym} 1260 -90 0 1 {name=l97 sig_type=std_logic lab=VSS}
+T {RSINK: rppd, about 47 kohm, MPR's 20 uA: small\nbeside the replica's share, so a mirror error\nreaches X about one for one, not amplified} 1320 -170 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 140 0 0 {name=MFOL w=800u l=0.5u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 170 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 140 0 0 {name=l99 sig_type=std_logic lab=G0}
+C {lab_pin.sym} 1280 110 0 1 {name=l100 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 1280 140 0 1 {name=l101 sig_type=std_logic lab=VR}
+T {MFOL: source follower that sinks MPS's current and\nholds VR at REF: VG2's source resistance is its\n1/gm, 110-180 ohm, so tau(VG2) <= 12 ns with CG at\nfull power on 0.7 mA, where a resistor level shift\nneeds X x CG / I, about 50 ns at that current;\nweak inversion, so gm depends on its current only;\nown well on VR} 1320 80 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 400 0 0 {name=MOFF_VR w=40u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 370 0 1 {name=l102 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 1240 400 0 0 {name=l103 sig_type=std_logic lab=ENBAR}
+C {lab_pin.sym} 1280 430 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 400 0 1 {name=l105 sig_type=std_logic lab=VSS}
+T {EN low: VR to VSS; VG2 falls with VB\n(order of fall and rise: see below)} 1320 350 0 0 0.2 0.2 {layer=4}
+T {Order on EN (design review R32). Falling: MPASS opens and MB with MOFF_VB discharges CB,
+while MOFF_PG stops every feed and MOFF_VR pulls VR and CG down through R1, so VB and VG2
+fall together. VB well ahead would lift M1's abs(Vgd) (X to VG2 - Vth2 under a swinging
+gate); VG2 well ahead would lift M2's abs(Vgd) while D still swings. Rising: VB leads on its
+filter and VG2 follows as MPS slews CG (about 10 mV/ns at full power): M1 conducts first with
 M2 still off, so X stays low and D does not swing until VG2 has risen. Off: every switch that
-EN or LP drives is thick oxide; no lv device keeps a rail across it.} 0 900 0 0 0.25 0.25 {layer=4}
+EN or LP drives is thick oxide; no lv device keeps a rail across it. LP scales only M1's bias
+and MPS's current: the replica's feed stays, so VG2 moves by MFOL's Vgs alone.} 0 900 0 0 0.25 0.25 {layer=4}

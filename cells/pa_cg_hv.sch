@@ -104,7 +104,7 @@ N 0 300 0 330 {lab=VR}
 N 0 390 0 450 {lab=VG2}
 C {iopin.sym} -420 450 0 0 {name=p3 lab=VG2 sim_pinnumber=3}
 N -420 450 0 450 {lab=VG2}
-C {sg13g2_pr/rsil.sym} 200 510 0 0 {name=R2 w=1u l=285u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 510 0 0 {name=R2 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 450 200 450 {lab=VG2}
 N 200 450 200 480 {lab=VG2}
 C {iopin.sym} -420 640 0 0 {name=p5 lab=VSS sim_pinnumber=5}
@@ -132,9 +132,11 @@ instance; 300 um gives 80 mA at ss, 85 C, VG2 1.45 V} 40 -330 0 0 0.25 0.25 {lay
 T {R1: rsil 4 um x 4 um, 9 ohm: upper leg from VR;
 small, so VG2 keeps VR's Vgs2 tracking and
 tau(VG2) stays about 12 ns with CG (budget 15 ns)} -400 200 0 0 0.25 0.25 {layer=4}
-T {R2: rsil 1 um x 285 um, 2 kohm: lower leg, VG2
-about 0.995 VR; high, so rsil's drift adds little
-current to the replica when hot} 120 800 0 0 0.25 0.25 {layer=4}
+T {R2: rppd 1 um x 154 um, 40 kohm: lower leg, VG2
+about 0.9998 VR; high, so it takes 35 uA of the
+bias's follower current (2 kohm of rsil took
+0.7 mA, more than the 1 mA low-power budget
+leaves), and rppd, so it drifts little} 120 800 0 0 0.25 0.25 {layer=4}
 T {CG: 10 x cmim 70 um x 70 um, 74 pF:
 15 x Cgs2 (4.7 pF at X grounded, tt);
 returns to VSSC only} 700 560 0 0 0.25 0.25 {layer=4}

@@ -278,7 +278,7 @@ def build(tmp_path):
                                              "L1 A B {l}\n.ends\n")
     for deck in ("sparam", "psweep", "quiescent", "vg2_rail"):
         write(root / "bench" / f"{deck}.sp", f"* {deck}\nxpa rfin rfout vdd 0 iref thawstack_pa\n"
-                                             "iref vdd iref 300u\n.end\n")
+                                             "iref vdd iref 100u\n.end\n")
     for cell in ("pa_cs_lv", "pa_cg_hv", "pa_bias", "pa_match_in", "pa_match_out"):
         write(root / "cells" / f"{cell}.sch", "v {xschem version=3.4.6}\n")
         write(root / "netlist" / f"{cell}.spice", f".subckt {cell} A B\n.ends\n")
