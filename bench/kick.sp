@@ -19,11 +19,11 @@ rs rfin 0 50
 rl rfout 0 50
 
 * ---- kick timing --------------------------------------------------------------------------------
-* Settle for over 10 x the slowest bias time constant that the mode's budget allows: full power
-* 320 ns, as the quiescent bench (tau(VG2) <= 30 ns; 25 x today's RB x CB, 12 ns), low power 1.1 us
-* (tau(VG2) <= 100 ns, design review R34).
+* Settle for over 10 x the slowest bias time constant of the mode: full power 320 ns, as the
+* quiescent bench (25 x RB x CB, 12 ns; tau(VG2) <= 12 ns), low power 400 ns (tau(VG2) <= 30 ns,
+* held to it by the vg2_tau bench; design review R34).
 .param tsettle_full=320n
-.param tsettle_low=1.1u
+.param tsettle_low=400n
 .param tsettle={tsettle_full + lp*(tsettle_low - tsettle_full)}
 * One kick each 30 ns: its late window ends before the next kick starts.
 .param tslot=30n

@@ -7,8 +7,9 @@
 .param vdd=1.8 lscale=1 lp=0
 
 * Hold each step 7 x the slowest bias time constant of the mode it runs in (thawstack-pa design
-* review, R9, R34): full power RB x CB (12 ns; tau(VG2) about 7 ns), low power the budget's ceiling
-* on tau(VG2), 100 ns. stress.py reads these two numbers too.
+* review, R9, R34): full power RB x CB (12 ns; tau(VG2) at most 12 ns), low power tau(VG2) (at most
+* 30 ns: MFOL runs on a third of its current). The vg2_tau bench holds both figures to these ceilings.
+* stress.py reads these two numbers too.
 .param tau_full=12n
 .param tau_low=30n
 .param tau_bias={tau_full + lp*(tau_low - tau_full)}

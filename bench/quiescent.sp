@@ -1,9 +1,10 @@
 * thawstack-pa quiescent bench: no RF drive, taken from a transient (not an operating point)
-* Both ports terminated in 50 ohm. The run lasts >= 10 x tau(VG2) of the mode's budget (design review
-* R34) and averages over its last 20 %: full power 400 ns (30 x RB x CB in pa_bias, about 12 ns;
-* tau(VG2) about 7 ns, budget 30 ns), low power 2 us (20 x the budget's 100 ns).
+* Both ports terminated in 50 ohm. The run lasts >= 20 x the mode's slowest bias time constant (design
+* review R34) and averages over its last 20 %: full power 400 ns (30 x RB x CB in pa_bias, about 12 ns;
+* tau(VG2) <= 12 ns), low power 800 ns (tau(VG2) <= 30 ns; both held by the vg2_tau bench).
 * Prints pq_mw (rail power, IREF counted: it is fed from the rail), iq_ma (the stack's current, read in
-* the drain choke), idd_ma (all rail current), x_idle_v (M1's drain to the core's own ground) and vg2_v.
+* the drain choke), idd_ma (all rail current), ibias_ma (the bias branches: all rail current but the
+* stack's), x_idle_v (M1's drain to the core's own ground) and vg2_v.
 * The mode comes from the deck parameter lp: 0 full power, 1 low power (thawstack-pa architecture, Modes).
 .include spice/thawstack_pa.spice
 
@@ -12,7 +13,7 @@
 
 * run length of the mode
 .param tstop_full=400n
-.param tstop_low=2u
+.param tstop_low=800n
 .param tstop={tstop_full + lp*(tstop_low - tstop_full)}
 .param tfrom={0.8*tstop}
 
@@ -52,10 +53,12 @@ end
 let pq_mw = -idd_avg*vdd_avg*1e3
 let idd_ma = -idd_avg*1e3
 let iq_ma = abs(ich_avg)*1e3
+let ibias_ma = idd_ma - iq_ma
 let x_idle_v = x_avg - vss_avg
 let vg2_v = vg2_avg
 print pq_mw
 print iq_ma
+print ibias_ma
 print idd_ma
 print x_idle_v
 print vg2_v

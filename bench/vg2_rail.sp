@@ -5,11 +5,11 @@
 * lp is the mode: 0 full power, 1 low power (thawstack-pa architecture, Modes)
 .param vdd=1.8 lscale=1 lp=0
 
-* Each run lasts 20 x tau(VG2) of the mode's budget and is averaged over its last 20 %, the 20 %
-* before it being the drift test: full power 300 ns (tau(VG2) 15 ns at most, 25 x RB x CB of 12 ns),
-* low power 2 us (tau(VG2) <= 100 ns, design review R34).
+* Each run lasts 20 x tau(VG2) of the mode and is averaged over its last 20 %, the 20 % before it
+* being the drift test: full power 300 ns (tau(VG2) <= 12 ns, 25 x RB x CB of 12 ns), low power
+* 600 ns (tau(VG2) <= 30 ns; both held by the vg2_tau bench; design review R34).
 .param tstop_full=300n
-.param tstop_low=2u
+.param tstop_low=600n
 .param tstop={tstop_full + lp*(tstop_low - tstop_full)}
 .param tlate={0.8*tstop}
 .param tearly={0.6*tstop}
