@@ -6,19 +6,22 @@ thick-oxide `sg13_hv_nmos` common gate (M2, ten 300 um units), each M1 unit draw
 M2's gate VG2 is held at AC ground by a 74 pF `cap_cmim` behind a 2.5 ohm damping rppd. The inputs
 and outputs are lumped matches to 50 ohm. It runs on one 1.62-1.98 V rail, from -40 to 85 C.
 
-A replica of M1 biases M1 in deep class AB (Iq about 13.6 mA) from a 300 uA bench reference. VG2 comes
-from VR, which a pmos copy of that reference feeds into a replica of one M2 unit. VG2 therefore follows
-M2's threshold, not the rail. The core (pa_cs_lv, pa_cg_hv and pa_bias, placed and strapped as one
-cell, pa_core) is drawn in Magic from the netlists, checked and extracted in CI, and every row of the
-amplifier is signed on that extraction, in the surroundings it will be built in: a bonded rail
-(L_vdd), bonded ground (L_gnd) and the drawn straps' own inductance.
+A replica of M1 biases M1 in deep class AB (Iq about 13 mA) from a 100 uA reference into IREF. VG2
+comes from VR, which a pmos source follower holds at the level of a replica of M2, so VG2 follows M2's
+threshold, not the rail, and settles within 12 ns. Two pins at the rail's logic levels set the mode:
+EN low turns the amplifier off, and LP high is a low-power mode for low output power. The core
+(pa_cs_lv, pa_cg_hv and pa_bias, placed and strapped as one cell, pa_core) is drawn in Magic from the
+netlists, checked and extracted in CI, and every row of the amplifier is signed on that extraction, in
+the surroundings it will be built in: a bonded rail (L_vdd), bonded ground (L_gnd) and the drawn
+straps' own inductance.
 
 ## Block diagram
 
 ```
- IREF (300 uA) --> pa_bias: M1 replica MB (VB); pmos copy of IREF into MHR (one M2 unit) (VR)
+ IREF (100 uA) --> pa_bias: M1 replica MB (VB); pmos copy of IREF into MHR, M2's replica (REF);
+ EN, LP ---------> (hv)     source follower MFOL holds VR at REF; EN and LP switches, thick oxide
                      |VB                              |VR
- RFIN --[pa_match_in]-- G --RG (rppd)-- VB            VR --R1 9 ohm-- VG2 --R2 2 kohm-- VSS
+ RFIN --[pa_match_in]-- G --RG (rppd)-- VB            VR --R1 9 ohm-- VG2 --R2 40 kohm-- VSS
  (CB, CS, L1 5 nH, RS 33 ohm)                                          |
                   M1 lv CS x10 --X-- M2 hv CG x10 (gate VG2) -- D      RD 2.5 ohm -- CG 74 pF -- VSSC
                         |                                       |
@@ -30,11 +33,34 @@ amplifier is signed on that extraction, in the surroundings it will be built in:
 
 ![The drawn core, pa_core: pa_cg_hv north, pa_cs_lv under it, pa_bias east](doc/core_layout.png)
 
+## Pins and modes
+
+| pin | what you connect |
+|---|---|
+| RFIN | the 50 ohm source (DC blocked inside) |
+| RFOUT | the 50 ohm load (DC blocked inside) |
+| VDD | the rail, 1.62 to 1.98 V, through one bond (L_vdd) |
+| VSS | ground, through the ground bonds (L_gnd) |
+| IREF | a 100 uA reference current from the rail; with EN low the pin is tied to VDD inside |
+| EN | logic level of the rail: high on, low off |
+| LP | logic level of the rail: high for low power, low for full power |
+
+| EN | LP | mode | what changes |
+|---|---|---|---|
+| 0 | x | off | MCLAMP ties IREF to VDD and the reference path opens; VB and VR are pulled to VSS; the pmos mirror's gate goes to VDD, so every feed is off |
+| 1 | 0 | full power | every row of the specification |
+| 1 | 1 | low power | MB_LOW joins M1's replica, so M1 idles at about a third of its full-power current; MFOL's feed scales with it, the replica's feed stays |
+
+The switches are thick-oxide devices in pa_bias, since EN and LP swing to the rail; there is no
+logic. No cascode unit is switched off by its gate (design review R33): the low-power mode scales M1's
+bias through the replica ratio.
+
+
 | block | file | what it holds |
 |---|---|---|
 | pa_cs_lv | cells/pa_cs_lv.sch | M1 as ten 70 um units (7 fingers of 10 um, L 0.13 um), one under each M2 unit; RG, an rppd of 201 ohm from VB to G |
-| pa_cg_hv | cells/pa_cg_hv.sch | M2 as ten 300 um instances (30 fingers of 10 um, L 0.45 um); rsil divider R1 from VR and R2 to VSS; RD (two rppd bars, 2.5 ohm) in series with CG (10 x 70 x 70 um) to VSSC |
-| pa_bias | cells/pa_bias.sch | MB (16 um, M1's replica) with the RB-CB filter on VB; MLR (2.1 x MB) under the hv cascode MCAS; pmos mirror MPD/MPS (ratio 9, about 4.8 mA); MHR (one M2 unit) over RLEVEL at VR |
+| pa_cg_hv | cells/pa_cg_hv.sch | M2 as ten 300 um instances (30 fingers of 10 um, L 0.45 um); divider R1 (rsil) from VR and R2 (rppd, 40 kohm) to VSS; RD (two rppd bars, 2.5 ohm) in series with CG (10 x 70 x 70 um) to VSSC |
+| pa_bias | cells/pa_bias.sch | MB (6 um, M1's replica) with the RB-CB filter on VB, MB_LOW switched in by LP; MLR under the hv cascode MCAS into the hv pmos mirror MPD; MPSR feeds the replica MHR (two M2 fingers) over RLEVEL at REF; MPS feeds VR, where the follower MFOL (with its replica MPR) holds REF's level; the EN and LP inverters and switches |
 | pa_match_in | cells/pa_match_in.sch | DC block 6.3 pF, shunt 0.34 pF, coil 5 nH, series rppd 33 ohm to the gate |
 | pa_match_out | cells/pa_match_out.sch | choke 2.7 nH, series 3.2 pF, shunt coil 11.6 nH (high-pass); rail decap 184 pF behind 0.8 ohm, at the choke's cold end on VDDI |
 | coil_q10 | spice/coil_q10.spice | L with series R for Q = 10 at 2.4 GHz, never drawn |

@@ -310,3 +310,33 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   show no crossing with a via; the short is below Metal2 or in the generator's gate ring.
 - Fix: MLR is three fingers of 11.3 um (the same 34 um); the extraction has all 15 nets, and LVS of
   pa_bias and pa_core matches (signoff run signoff/thawstack_core.toml, SIGNOFF PASS).
+
+## F38. The rated feed's resistor level shift set tau(VG2) at 31 ns on 2.4 mA
+- Seen: the first hv feed (MPD/MPS sg13_hv_pmos, ratio 10; MHR 50 um over RLEVEL, about 250 ohm;
+  R2 2 kohm of rsil), in scratch runs of a 20 uA step out of VG2 (the vg2_tau bench's first form,
+  schematic, 2026-12-24): tau(VG2) 30.4 ns at tt, 27 C and 31.4 ns at ss, -40 C against the 30 ns
+  budget; bias branches 2.36 mA at tt against 2 mA; in low power 77 ns on 1.25 mA against 1 mA.
+- Cause: a level shift X drawn as a resistor carried by the feed current I adds X / I to VG2's source
+  resistance (0.5 V over 1.8 mA, about 280 ohm, 21 ns with CG before MHR's own 1/gm), so the budget
+  closes only on more current. R2's 2 kohm took 0.7 mA of the feed by itself.
+- Fix: the replica (MHR over RLEVEL) runs on its own 0.1 mA feed, and a pmos source follower (MFOL,
+  with its replica MPR) holds VR at the replica's level: VG2's source resistance is MFOL's 1/gm.
+  tau(VG2) <= 11.1 ns at full power on 0.9 mA and <= 27.5 ns in low power on 0.44 mA (extracted,
+  the same scratch bench); R2 is 40 kohm of rppd. The vg2_tau bench and its rows came with it.
+
+## F39. rhigh came out of the extraction as rppd
+- Seen: signoff run signoff/thawstack_core.toml with RSINK drawn as rhigh (1 x 70 um): LVS of
+  pa_bias and pa_core failed, "rhigh: 0 in the layout, 1 in the schematic; rppd: 4 in the layout,
+  3 in the schematic".
+- Cause: not traced in Magic's technology file; the drawn rhigh bar extracts as an rppd device.
+- Fix: RSINK is rppd, 1 x 180 um (47 kohm), with MPR at 20 uA; LVS of both cells then matches.
+
+## F40. Low power missed either S21 at ss, 85 C or the rail power at 0 dBm output
+- Seen: scratch power sweeps and S-parameters in low power (schematic, 2026-12-24), with the
+  reference at 300 uA: M1 idling at 5.1 mA gave 15.39 mW from the rail at 0 dBm output (tt, 27 C;
+  limit 15 mW) with S21 6.67 dB at ss, 85 C; at 4.2 mA, 14.59 mW but S21 5.47 dB (limit 6 dB).
+- Cause: the class-AB idle that holds S21 at the slow, hot corner is most of the driven current at
+  0 dBm output, and the reference's 300 uA and the follower's feed added 1.3 mW.
+- Fix: the reference is 100 uA (M1's replica MB 6 um); MPS is 6 x MPD, so the follower runs on about
+  0.25 mA in low power; M1 idles at about 4.9 mA (MB_LOW 12 um). The mode's rows in the README's
+  results come from the sign-off run.
