@@ -1,7 +1,9 @@
 """Datasheet generator tests
 
 Each test builds a tiny project and a finished run of it in tmp_path: two corners at two
-temperatures, a few rows of each kind, and small bench files in the formats that the benches write.
+temperatures, rows of the three modes (full power, low power with lp = 1, off), a pending row, a
+row the run has no value of and rows the configuration lacks, with small bench files in the
+formats that the benches write.
 """
 
 import contextlib
@@ -27,6 +29,7 @@ datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(datasheet)
 
 POINTS = ["tt temp=27", "tt temp=85", "ss temp=27", "ss temp=85"]
+LOW_POINTS = ["tt lp=1 temp=27", "tt lp=1 temp=85", "ss lp=1 temp=27", "ss lp=1 temp=85"]
 RUN_TIME = 1798003500  # 2026-12-23 05:25 UTC
 
 LIMITS = """kind = "models"
@@ -156,6 +159,10 @@ command = "python3 model/thawstack_model.py"
 name = "twotone"
 command = "python3 bench/twotone.py"
 
+[[bench]]
+name = "modes"
+command = "python3 bench/modes.py"
+
 [[spec]]
 name = "x_idle_window"
 about = "M1's drain idles within 0.6 to 0.85 V"
@@ -165,23 +172,64 @@ max = 0.85
 unit = "V"
 stretch = true
 at = {temp = [27, 85]}
+
+[[spec]]
+name = "twotone_im3_error_typ"
+about = "|model IM3 - transistor IM3|"
+figure = "twotone.im3_model_error_db"
+max = 3.0
+unit = "dB"
+corners = ["tt"]
+at = {temp = 27}
+
+[[spec]]
+name = "op1db_lowpower"
+about = "Output P1dB in low power"
+figure = "psweep.op1db_dbm"
+min = 4
+unit = "dBm"
+at = {lp = 1, temp = [27, 85]}
+
+[[spec]]
+name = "quiescent_power_lowpower"
+about = "Quiescent power in low power"
+figure = "quiescent.pq_mw"
+max = 12
+unit = "mW"
+corners = ["tt"]
+at = {lp = 1}
+
+[[spec]]
+name = "off_current"
+about = "Rail current with EN low"
+figure = "modes.off_current_ua"
+max = 1
+unit = "uA"
+at = {temp = [27, 85]}
+
+[[spec]]
+name = "turn_on"
+about = "EN rising to within 0.5 dB of the settled output"
+figure = "modes.turn_on_ns"
+max = 1000
+unit = "ns"
 """
 
 PENDING = """tiny:spec:oip3  stretch row missed at ss 85 C: the model's fit is short of the mark
 x_idle_window  stretch row missed: X idles low for the feed's dropout
+tiny:spec:quiescent_power_lowpower  missed at tt: 12.90 mW, M1's low-power idle above its budget
+tiny:spec:turn_on  the modes bench's turn-on case is not written yet
 other:spec:s21_2g4  a key of another configuration, not of this one
-twotone  not built: the transistor two-tone bench
+vg2_rail  not built: the rail bench
 """
 
 AMPLIFIER = """* thawstack_pa: the whole amplifier
-.subckt thawstack_pa RFIN RFOUT VDD VSS IREF lscale=1
+.subckt thawstack_pa RFIN RFOUT VDD VSS IREF EN LP lscale=1
 XMI RFIN G VSSI pa_match_in
-XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI pa_core
+XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI EN LP pa_core
 LD D DO {27p*lscale}
-LCG VSSI VSSB {7p*lscale}
-LVDD VDD VDDI {0.5n*lscale}
 LGND VSSB VSS {0.2n*lscale}
-LC VSSC VSSI {0.05n*lscale}
+LVDD VDD VDDI {0.5n*lscale}
 .ends thawstack_pa
 """
 
@@ -194,14 +242,19 @@ VALUES = {
     "oip3": dict(zip(POINTS, [20.5, 19.8, 19.1, 17.6])),
     "quiescent_power": {"tt": 35.58},
     "quiescent_power_mismatch": {"tt sample 1": 36.10, "tt sample 2": 40.92, "tt sample 3": 33.23},
+    "quiescent_power_lowpower": {"tt lp=1": 12.90},
+    "off_current": dict(zip(POINTS, [0.21, 0.64, 0.18, 0.47])),
+    "twotone_im3_error_typ": {"tt temp=27": 0.6},
 }
 FIGURE_OF = {"s21_2g4": ("sparam", "s21_db"), "op1db": ("psweep", "op1db_dbm"),
              "x_idle_window": ("quiescent", "x_idle_v"), "quiescent_power": ("quiescent", "pq_mw"),
              "quiescent_power_mismatch": ("quiescent", "pq_mw"), "im3_0dbm": ("model", "im3_dbc"),
              "model_p1db_error": ("model", "p1db_error_db"), "oip3": ("model", "oip3_dbm")}
 UNITS = {"s21_2g4": "dB", "op1db": "dBm", "x_idle_window": "V", "quiescent_power": "mW",
-         "quiescent_power_mismatch": "mW", "im3_0dbm": "dBc", "model_p1db_error": "dB", "oip3": "dBm"}
-MINIMUM = {"s21_2g4", "op1db", "oip3"}
+         "quiescent_power_mismatch": "mW", "im3_0dbm": "dBc", "model_p1db_error": "dB", "oip3": "dBm",
+         "op1db_lowpower": "dBm", "quiescent_power_lowpower": "mW", "off_current": "uA",
+         "twotone_im3_error_typ": "dB"}
+MINIMUM = {"s21_2g4", "op1db", "oip3", "op1db_lowpower"}
 INPUTS = ["bench/sparam.sp", "bench/psweep.sp", "bench/quiescent.sp", "bench/vg2_rail.sp",
           "netlist/pa_cs_lv.spice", "netlist/pa_cg_hv.spice", "netlist/pa_bias.spice",
           "netlist/pa_match_in.spice", "netlist/pa_match_out.spice", "spice/thawstack_pa.spice",
@@ -277,7 +330,7 @@ def build(tmp_path):
     write(root / "spice" / "coil_q10.spice", "* coil_q10: Q = 10 at 2.4 GHz\n.subckt coil_q10 A B l=1n\n"
                                              "L1 A B {l}\n.ends\n")
     for deck in ("sparam", "psweep", "quiescent", "vg2_rail"):
-        write(root / "bench" / f"{deck}.sp", f"* {deck}\nxpa rfin rfout vdd 0 iref thawstack_pa\n"
+        write(root / "bench" / f"{deck}.sp", f"* {deck}\nxpa rfin rfout vdd 0 iref en lp thawstack_pa\n"
                                              "iref vdd iref 100u\n.end\n")
     for cell in ("pa_cs_lv", "pa_cg_hv", "pa_bias", "pa_match_in", "pa_match_out"):
         write(root / "cells" / f"{cell}.sch", "v {xschem version=3.4.6}\n")
@@ -292,37 +345,27 @@ def build(tmp_path):
     subprocess.run([*git, "add", "-A"], check=True)
     subprocess.run([*git, "commit", "-q", "-m", "tiny project"], check=True)
 
-    # Write the bench folders
+    # Write the bench files that the plots read, full power and low power
     values = {name: dict(points) for name, points in VALUES.items()}
-    values["op1db"] = {}
+    values["op1db"], values["op1db_lowpower"] = {}, {}
     for k, where in enumerate(POINTS):
         post, op1db = power_sweep(14.2 - 0.3 * k, 5.0 - 0.3 * k)
         write(run / "spec" / "psweep" / folder(where) / "post.log", post)
         values["op1db"][where] = op1db
+        post, op1db = power_sweep(11.0 - 0.2 * k, 2.0 - 0.2 * k)
+        write(run / "spec" / "psweep" / folder(LOW_POINTS[k]) / "post.log", post)
+        values["op1db_lowpower"][LOW_POINTS[k]] = op1db
         write(run / "spec" / "sparam" / folder(where) / "thawstack_pa.s2p", touchstone(values["s21_2g4"][where]))
-        write(run / "spec" / "sparam" / folder(where) / "run.log",
-              f"Circuit: tiny\ns21_db = {values['s21_2g4'][where]}\nk_min = 1.8\n")
-        write(run / "spec" / "quiescent" / folder(where) / "run.log",
-              f"x_idle_v = {values['x_idle_window'][where]}\npq_mw = 35.58\niq_ma = 14.3\n")
-        model = run / "spec" / "model" / folder(where)
-        write(model / "run.log", "".join(f"{FIGURE_OF[name][1]} = {values[name][where]}\n"
-                                         for name in ("im3_0dbm", "model_p1db_error", "oip3"))
-              + "noise_floor_dbm_hz = -152.4\ndynamic_range_db = 61.3\nop1db_transistors_dbm = 12.7\n")
-    write(run / "spec" / "quiescent" / "tt" / "run.log", "pq_mw = 35.58\n")
-    for where, value in VALUES["quiescent_power_mismatch"].items():
-        write(run / "spec" / "quiescent" / folder(where) / "run.log", f"pq_mw = {value}\n")
     model_files(run / "spec" / "model" / "tt_temp_27")
     tones = "".join(f"{(k - 0.5) * 1e6:.1f},{level:.4f}\n"
                     for k, level in zip(range(-2, 4), [-51.0, -31.2, -3.0, -3.1, -30.6, -50.2]))
     write(run / "spec" / "twotone" / "tt_temp_27" / "twotone_spectrum.csv", "offset_hz,power_dbm\n" + tones)
-    write(run / "spec" / "twotone" / "tt_temp_27" / "command.log",
-          "# twotone\nim3_dbc = -30.9\nmodel_im3_dbc = -31.5\nim3_model_error_db = 0.6\n")
 
     # Write values.csv and the report
     lines = ["row,where,value,unit,netlist"]
     figures = {}
     for name, points in values.items():
-        lines += [f"{name},{where},{value},{UNITS[name]},schematic" for where, value in points.items()]
+        lines += [f"{name},{where},{value},{UNITS[name]},extracted" for where, value in points.items()]
         if name == "x_idle_window":
             figures[f"spec.{name}"] = min(points.values(), key=lambda v: min(v - 0.6, 0.85 - v))
         else:
@@ -330,10 +373,12 @@ def build(tmp_path):
     write(run / "spec" / "values.csv", "\n".join(lines) + "\n")
     items = [{"name": name, "status": "pass", "text": "met"}
              for name in ("s21_2g4", "op1db", "quiescent_power", "quiescent_power_mismatch", "im3_0dbm",
-                          "model_p1db_error")]
-    items.append({"name": "lv_vds_peak", "status": "fail", "text": "there is no [[bench]] named stress yet"})
-    notes = ["stretch row oip3, missed on the schematic: 17.6 dBm (at least 18) at ss temp=85",
-             "stretch row x_idle_window, missed on the schematic: 0.43 V at ss temp=85"]
+                          "model_p1db_error", "op1db_lowpower", "off_current", "twotone_im3_error_typ")]
+    items += [{"name": "lv_vds_peak", "status": "fail", "text": "there is no [[bench]] named stress yet"},
+              {"name": "quiescent_power_lowpower", "status": "fail", "text": "12.9 mW at tt lp=1 (at most 12)"},
+              {"name": "turn_on", "status": "fail", "text": "modes printed no turn_on_ns"}]
+    notes = ["stretch row oip3, missed on the extracted netlists: 17.6 dBm (at least 18) at ss temp=85",
+             "stretch row x_idle_window, missed on the extracted netlists: 0.43 V at ss temp=85"]
     report = {"name": "tiny", "verdict": "OPEN", "not_run": [], "figures": figures,
               "checks": {"spec": {"status": "open", "items": items, "notes": notes}},
               "inputs": {name: hashlib.sha256((root / name).read_bytes()).hexdigest() for name in INPUTS}}
@@ -351,14 +396,21 @@ def generate(tmp_path, root, run):
     return code, out.getvalue(), err.getvalue()
 
 
-def table(text):
-    """{row: [cells]} of the datasheet's figure table."""
-    rows = {}
+def tables(text):
+    """{mode title: {row: [cells]}} of the datasheet's tables of figures."""
+    found, title = {}, None
     for line in text.splitlines():
-        if line.startswith("| `") and line.count(" | ") >= 7:
+        if line.startswith("### "):
+            title = line[4:].split(" (")[0]
+        elif line.startswith("| `") and line.count(" | ") == 6:
             cells = [cell.strip() for cell in line.strip("|").split(" | ")]
-            rows[cells[0].split("`")[1]] = cells
-    return rows
+            found.setdefault(title, {})[cells[0].split("`")[1]] = cells
+    return found
+
+
+def section(text, title):
+    """The text of one section, from its heading to the next."""
+    return text.split(f"\n### {title}")[1].split("\n### ")[0].split("\n## ")[0]
 
 
 @pytest.fixture(scope="module")
@@ -371,46 +423,99 @@ def made(tmp_path_factory):
     return tmp_path, (tmp_path / "doc" / "datasheet.md").read_text(), out, values
 
 
-# List every row of both files with its typical and worst value and where
-def test_table_holds_every_row_with_typical_and_worst(made):
+# Put each row in its mode's table: lp = 1 in low power, the off names in off, the rest at full power
+def test_rows_are_grouped_by_mode(made):
+    _, text, _, _ = made
+    found = tables(text)
+    assert set(found["Full power"]) == {"s21_2g4", "op1db", "lv_vds_peak", "quiescent_power",
+                                        "quiescent_power_mismatch", "im3_0dbm", "model_p1db_error", "oip3",
+                                        "x_idle_window", "twotone_im3_error_typ"}
+    assert set(found["Low power"]) == set(datasheet.MODE_ROWS["low"])
+    assert set(found["Off and mode changes"]) == {"off_current", "turn_on", "turn_off", "mode_change_*",
+                                                  "power_up_*"}
+
+
+# Give each figure its source, limit, worst value, where, tag and state
+def test_full_power_table_gives_worst_where_and_state(made):
     _, text, _, values = made
-    rows = table(text)
-    assert set(rows) == {"s21_2g4", "op1db", "lv_vds_peak", "quiescent_power", "quiescent_power_mismatch",
-                         "im3_0dbm", "model_p1db_error", "oip3", "x_idle_window"}
-    # columns: row, what, limit, typical, worst, where, source, state
-    assert rows["s21_2g4"][2:7] == [">= 12 dB", "14.16 dB", "12.59 dB", "ss, 85 C", "extracted"]
-    assert rows["x_idle_window"][2:6] == ["0.6 to 0.85 V", "0.473 V", "0.430 V", "ss, 85 C"]
-    assert rows["im3_0dbm"][3:7] == ["-31.2 dBc", "-28.7 dBc", "ss, 85 C", "model"]
-    assert rows["model_p1db_error"][6] == "model vs extracted"
-    assert rows["quiescent_power"][3:6] == ["35.6 mW", "-", "tt, 27 C only"]
-    assert rows["quiescent_power_mismatch"][3:6] == ["-", "40.9 mW", "tt, 27 C, sample 2 of 3"]
+    rows = tables(text)["Full power"]
+    # columns: row, source, limit, worst, where, tag, state
+    assert rows["s21_2g4"][1:] == ["sparam: tt ss; 27 85 C", ">= 12 dB", "12.59 dB", "ss, 85 C", "extracted", "met"]
+    assert rows["x_idle_window"][2:5] == ["0.6 to 0.85 V", "0.430 V", "ss, 85 C"]
+    assert rows["im3_0dbm"][5] == "model" and rows["model_p1db_error"][5] == "model vs extracted"
+    assert rows["quiescent_power"][1:5] == ["quiescent: tt; 27 C", "<= 55 mW", "35.6 mW", "tt, 27 C only"]
+    assert rows["quiescent_power_mismatch"][1] == "quiescent: tt; 27 C; 3 samples"
+    assert rows["quiescent_power_mismatch"][3:5] == ["40.9 mW", "tt, 27 C, sample 2 of 3"]
     op1db = values["op1db"]
-    worst = min(op1db, key=op1db.get)
-    assert rows["op1db"][3] == f"{op1db['tt temp=27']:.2f} dBm"
-    assert rows["op1db"][4] == f"{op1db[worst]:.2f} dBm"
-    assert rows["x_idle_window"][0] == "`x_idle_window` (project, stretch)"
-    assert rows["s21_2g4"][7] == "met" and rows["oip3"][7] == "missed; pending"
+    assert rows["op1db"][3] == f"{min(op1db.values()):.2f} dBm"
+    assert rows["x_idle_window"][0] == "`x_idle_window` (project)"
 
 
-# Mark the pending rows and give their reasons
-def test_pending_rows_are_marked(made):
+# Show the low-power rows with their own worst points, and a missed one with its pending reason
+def test_low_power_table(made):
+    _, text, _, values = made
+    rows = tables(text)["Low power"]
+    low = values["op1db_lowpower"]
+    worst = min(low, key=low.get)
+    assert rows["op1db_lowpower"][1:] == ["psweep: tt ss; 27 85 C", ">= 4 dBm", f"{low[worst]:.2f} dBm",
+                                          "ss, 85 C", "extracted", "met"]
+    assert rows["quiescent_power_lowpower"][3:] == ["12.9 mW", "tt, 27 C only", "extracted", "missed, pending"]
+    part = section(text, "Low power")
+    assert "- `quiescent_power_lowpower`: missed at tt: 12.90 mW, M1's low-power idle above its budget" in part
+
+
+# Print a row that the configuration lacks as not run, with its reason; never drop it or pass it
+def test_rows_the_run_lacks_are_not_run(made):
     _, text, _, _ = made
-    rows = table(text)
-    assert rows["x_idle_window"][7] == "missed; pending"
-    assert "- `x_idle_window`: stretch row missed: X idles low for the feed's dropout" in text
-    assert "- `oip3`: stretch row missed at ss 85 C" in text
-    assert "pending" not in rows["s21_2g4"][7]
+    low, off = tables(text)["Low power"], tables(text)["Off and mode changes"]
+    assert low["s21_lowpower"][1:] == ["-", "-", "-", "-", "-", "not run"]
+    assert low["s11_band_lowpower"][6] == "stretch, not run"
+    assert "- `s21_lowpower`: no row s21_lowpower in signoff/tiny.toml or its include" in section(text, "Low power")
+    assert off["mode_change_*"][6] == "not run" and off["power_up_*"][6] == "not run"
+    assert "- `turn_off`: no row turn_off in signoff/tiny.toml or its include" in section(text, "Off and mode")
 
 
-# List a row with no value in the run as not measured, and its bench as not made
-def test_row_absent_from_run_is_not_measured(made):
+# Show an off row, and a configured row without a value as not run with the pending reason
+def test_off_table(made):
     _, text, _, _ = made
-    rows = table(text)
-    assert rows["lv_vds_peak"][3:6] == ["-", "-", "-"]
-    assert rows["lv_vds_peak"][7] == "not measured in this run"
+    rows = tables(text)["Off and mode changes"]
+    assert rows["off_current"][1:] == ["modes: tt ss; 27 85 C", "<= 1 uA", "0.640 uA", "tt, 85 C", "extracted", "met"]
+    assert rows["turn_on"][1:3] == ["modes: tt ss; 27 C", "<= 1000 ns"]
+    assert rows["turn_on"][6] == "not run"
+    assert "- `turn_on`: the modes bench's turn-on case is not written yet" in section(text, "Off and mode")
+
+
+# Mark the pending rows and the stretch rows
+def test_pending_and_stretch_rows_are_marked(made):
+    _, text, _, _ = made
+    rows = tables(text)["Full power"]
+    assert rows["x_idle_window"][6] == "stretch, missed, pending"
+    assert rows["oip3"][6] == "stretch, missed, pending"
+    part = section(text, "Full power")
+    assert "- `x_idle_window`: stretch row missed: X idles low for the feed's dropout" in part
+    assert "- `oip3`: stretch row missed at ss 85 C" in part
+    assert rows["s21_2g4"][6] == "met"
+
+
+# Give a configured row with no value in the run signoff's reason
+def test_row_without_value_gives_the_reason(made):
+    _, text, _, _ = made
+    rows = tables(text)["Full power"]
+    assert rows["lv_vds_peak"][3:] == ["-", "-", "-", "not run"]
+    assert "- `lv_vds_peak`: there is no [[bench]] named stress yet" in section(text, "Full power")
     assert "- Bench stress (rows lv_vds_peak): not in the configuration." in text
-    assert "- Bench vg2_rail: in the configuration, but no folder in this run." in text
-    assert "lumped L with series R for Q = 10 (spice/coil_q10.spice)" in text
+    assert "- Bench vg2_rail: in the configuration, but no value from it in this run." in text
+
+
+# Say that the model is fitted at full power only, and what else the configuration does not run
+def test_runs_not_made(made):
+    _, text, _, _ = made
+    part = text.split("## Runs not made")[1]
+    assert "- No low-power model: the behavioural model (model/thawstack_model.py) is fitted at full power only" in part
+    assert "- No low-power run of sparam, stress, model, twotone: no row of the configuration sets lp = 1" in part
+    assert ("- No mismatch samples on sparam, psweep, model, twotone, modes: only quiescent (3 samples) ran them, "
+            "in full power only.") in part
+    assert "lumped L with series R for Q = 10 (spice/coil_q10.spice)" in part
 
 
 # Name the run, its date, the commit and the verdict first
@@ -423,9 +528,10 @@ def test_header_names_run_commit_and_verdict(made):
     assert f"`{tmp_path / 'run'}` of 2026-12-23 05:25 UTC" in head
     assert f"commit {commit};" in head and "**SIGNOFF OPEN**" in head
     assert "datasheet: reading" in out and "datasheet: wrote" in out
+    assert "| EN | input |" in text and "| LP | input |" in text and "100 uA into IREF" in text
 
 
-# Write small 640 x 400 plots, each linked, and link the drawn core
+# Write small 640 x 400 plots, each linked, the low-power sweep beside full power's
 def test_plots_are_small_and_linked(made):
     tmp_path, text, _, _ = made
     doc = tmp_path / "doc"
@@ -438,18 +544,32 @@ def test_plots_are_small_and_linked(made):
         assert struct.unpack(">II", data[16:24]) == (640, 400)
         assert f"]({name})" in text
     assert "](../project/doc/core_layout.png)" in text
+    assert ("at tt, 27 C, full power and ss, 85 C, full power (where OP1dB is least), and at tt, 27 C, low power; "
+            "circles mark P1dB") in text
     assert "the transistors' (extracted, spec/twotone/tt_temp_27/twotone_spectrum.csv)" in text
 
 
-# Give the figures that no row judges, from the typical folder
-def test_unjudged_figures_come_from_the_typical_folder(made):
-    _, text, _, _ = made
-    assert "| `sparam.k_min` | tt, 27 C | 1.800 | extracted |" in text
-    assert "| `model.noise_floor_dbm_hz` | tt, 27 C | -152.4 dBm/Hz | model |" in text
-    assert "| `twotone.im3_dbc` | tt, 27 C | -30.9 dBc | extracted |" in text
-    assert "| `twotone.model_im3_dbc` | tt, 27 C | -31.5 dBc | model |" in text
-    assert "| `twotone.im3_model_error_db` | tt, 27 C | 0.60 dB | model vs extracted |" in text
-    assert "| `model.op1db_transistors_dbm` | tt, 27 C | 12.70 dBm | extracted |" in text
+# Say so on the power plot when the run has no low-power sweep
+def test_power_plot_without_low_power(tmp_path):
+    root, run, _ = build(tmp_path)
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "op1db_lowpower" not in line))
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 0, err
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "this run has no low-power power sweep" in text
+    assert tables(text)["Low power"]["op1db_lowpower"][6] == "not run"
+
+
+# Leave out a statement of the runs not made that the run denies
+def test_low_power_model_leaves_its_statement_out(tmp_path):
+    root, run, _ = build(tmp_path)
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "im3_0dbm,tt lp=1 temp=27,-40.0,dBc,extracted\n")
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 0, err
+    part = (tmp_path / "doc" / "datasheet.md").read_text().split("## Runs not made")[1]
+    assert "No low-power model" not in part and "No low-power run of sparam, stress, twotone:" in part
 
 
 # Refuse a run whose input hash differs from the tree
@@ -475,51 +595,58 @@ def test_uncommitted_input_is_named(tmp_path):
     assert "with uncommitted changes to netlist/pa_bias.spice" in (tmp_path / "doc" / "datasheet.md").read_text()
 
 
-# Refuse a run without values.csv
-def test_missing_values_csv_fails(tmp_path):
+# Refuse a run without values.csv, without a verdict, or with a value that is not a number
+@pytest.mark.parametrize("spoil, message", [
+    (lambda run: (run / "spec" / "values.csv").unlink(), "values.csv is missing"),
+    (lambda run: write(run / "report.json", json.dumps(
+        {k: v for k, v in json.loads((run / "report.json").read_text()).items() if k != "verdict"})), "no verdict"),
+    (lambda run: write(run / "spec" / "values.csv",
+                       (run / "spec" / "values.csv").read_text().replace("14.16,dB", "14.1.6,dB")),
+     "'14.1.6' is not a number"),
+    (lambda run: (run / "spec" / "model" / "tt_temp_27" / "model_fit.csv").unlink(), "model_fit.csv is missing"),
+    (lambda run: (run / "spec" / "psweep" / "tt_lp_1_temp_27" / "post.log").unlink(), "post.log is missing"),
+])
+def test_broken_run_fails(tmp_path, spoil, message):
     root, run, _ = build(tmp_path)
-    (run / "spec" / "values.csv").unlink()
+    spoil(run)
     code, _, err = generate(tmp_path, root, run)
-    assert code == 1 and "values.csv is missing" in err
+    assert code == 1 and message in err
 
 
-# Refuse a run without a verdict
-def test_missing_verdict_fails(tmp_path):
+# Refuse a worst value that report.json does not give
+def test_report_disagreeing_with_values_fails(tmp_path):
     root, run, _ = build(tmp_path)
     report = json.loads((run / "report.json").read_text())
-    del report["verdict"]
+    report["figures"]["spec.off_current"] = 0.5
     write(run / "report.json", json.dumps(report))
     code, _, err = generate(tmp_path, root, run)
-    assert code == 1 and "no verdict" in err
+    assert code == 1 and "row off_current" in err
 
 
-# Refuse a value that is not a number
-def test_unparsed_value_fails(tmp_path):
+# Refuse a row that report.json calls met while its worst value is past the limit
+def test_met_row_past_its_limit_fails(tmp_path):
     root, run, _ = build(tmp_path)
     path = run / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("14.16,dB", "14.1.6,dB"))
+    path.write_text(path.read_text().replace("off_current,tt temp=85,0.64,", "off_current,tt temp=85,1.64,"))
+    report = json.loads((run / "report.json").read_text())
+    report["figures"]["spec.off_current"] = 1.64
+    write(run / "report.json", json.dumps(report))
     code, _, err = generate(tmp_path, root, run)
-    assert code == 1 and "'14.1.6' is not a number" in err
+    assert code == 1 and "row off_current: report.json says met" in err
 
 
-# Refuse a needed plot file that the run lacks
-def test_missing_model_fit_fails(tmp_path):
+# Name every bench that ran mismatch samples
+def test_mismatch_samples_are_named(tmp_path):
     root, run, _ = build(tmp_path)
-    (run / "spec" / "model" / "tt_temp_27" / "model_fit.csv").unlink()
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "s21_2g4,tt sample 1,14.0,dB,extracted\n")
     code, _, err = generate(tmp_path, root, run)
-    assert code == 1 and "model_fit.csv is missing" in err
+    assert code == 0, err
+    assert ("No mismatch samples on psweep, model, twotone, modes: only sparam (1 samples) and quiescent "
+            "(3 samples) ran them, in full power only.") in (tmp_path / "doc" / "datasheet.md").read_text()
 
 
-# Refuse a statement of the runs not made that the run contradicts
-def test_contradicted_run_not_made_fails(tmp_path):
-    root, run, _ = build(tmp_path)
-    write(run / "spec" / "sparam" / "tt_sample_1" / "run.log", "s21_db = 14.0\n")
-    write(run / "spec" / "sparam" / "tt_sample_1" / "thawstack_pa.s2p", touchstone(14.0))
-    code, _, err = generate(tmp_path, root, run)
-    assert code == 1 and "no mismatch samples on the RF benches" in err and "sparam has 1" in err
-
-
-# Read the corner points of values.csv and of the run's folders
+# Read the corner points of values.csv
 def test_points_parse():
     corners = {"tt": {"temp": 27, "params": {"lscale": 1}}, "ff": {"temp": 27}}
     point = datasheet.parse_point("ff lscale=2 temp=-40", corners, "test")
@@ -527,7 +654,41 @@ def test_points_parse():
     assert datasheet.label(point, corners) == "ff, -40 C, lscale 2"
     assert datasheet.parse_point("tt sample 6", corners, "test")["sample"] == 6
     assert datasheet.parse_point("tt sample=7", corners, "test")["sample"] == 7
-    assert datasheet.folder_point("tt_temp_27_vdd_1.98", corners, "test")["params"] == {"temp": 27.0, "vdd": 1.98}
+    low = datasheet.parse_point("tt lp=1 temp=85", corners, "test")
+    assert datasheet.mode_of(low, corners) == "low" and datasheet.label(low, corners) == "tt, 85 C"
     assert datasheet.is_typical(datasheet.parse_point("tt", corners, "test"), corners)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.parse_point("nokit temp=27", corners, "test")
+
+
+# Take a row's mode from its name (off) or the lp of its `at`
+def test_row_modes():
+    def modes(name, at):
+        return datasheet.row_modes({"name": name, "at": at}, "test")
+    assert modes("mode_change_lv_peak", {"lp": 1}) == ["off"]
+    assert modes("op1db_lowpower", {"lp": 1, "temp": [27]}) == ["low"]
+    assert modes("kick_decay", {"lp": [0, 1]}) == ["full", "low"]
+    assert modes("s21_2g4", {}) == ["full"]
+    with pytest.raises(datasheet.DatasheetError):
+        modes("s21_half", {"lp": 0.5})
+
+
+# Split a row of both modes by its points, and show a low-power name without lp = 1 as not run there
+def test_summarise_splits_modes():
+    corners = {"tt": {"temp": 27}}
+    rows = [{"name": "kick_decay", "figure": "kick.kick_decay_db", "min": 40, "unit": "dB", "kind": "project",
+             "at": {"lp": [0, 1]}, "modes": ["full", "low"]},
+            {"name": "s21_lowpower", "figure": "sparam.s21_db", "min": 6, "unit": "dB", "kind": "project",
+             "at": {}, "modes": ["full"]}]
+    config = {"corners": corners, "rows": rows, "shown": "signoff/x.toml"}
+    values = {"kick_decay": [(datasheet.parse_point("tt lp=0", corners, "t"), 90.0),
+                             (datasheet.parse_point("tt lp=1", corners, "t"), 60.0)]}
+    report = {"figures": {"spec.kick_decay": 60.0},
+              "checks": {"spec": {"items": [{"name": "kick_decay", "status": "pass"},
+                                            {"name": "s21_lowpower", "status": "fail", "text": "no sparam"}]}}}
+    found = datasheet.summarise(config, values, report, {}, "extracted")
+    full = {line["name"]: line for line in found["full"]}
+    low = {line["name"]: line for line in found["low"]}
+    assert full["kick_decay"]["worst"] == 90.0 and low["kick_decay"]["worst"] == 60.0
+    assert full["s21_lowpower"]["state"] == "not run" and full["s21_lowpower"]["reason"] == "no sparam"
+    assert low["s21_lowpower"]["state"] == "not run" and "sets no lp = 1" in low["s21_lowpower"]["reason"]
