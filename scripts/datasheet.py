@@ -44,7 +44,6 @@ LAYOUT_PICTURE = "doc/core_layout.png"
 MODEL_SOURCE = "model/thawstack_model.py"
 MODEL_BENCH = "model"
 MODEL_VS_TRANSISTORS = {"p1db_error_db", "check_error_db", "im3_model_error_db"}
-MISMATCH_BENCH = "quiescent"
 ARCHITECTURE_BENCHES = ("sparam", "psweep", "stress", "quiescent", "vg2_rail", "model", "twotone")
 TYPICAL_CORNER = "tt"
 REFERENCE_OHM = 50.0
@@ -140,16 +139,15 @@ def formatted(value, unit):
 
 # ---- configuration and pending list ----------------------------------------------------------
 
-def read_toml(path):
-    try:
-        return tomllib.loads(needed(path).read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-
-
 def read_config(path, root):
     """Corners, rows (with their modes), benches and cells of the configuration and its includes, which
     signoff has validated."""
+    def read_toml(path):
+        try:
+            return tomllib.loads(needed(path).read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+
     config = read_toml(path)
     includes = config.get("include", [])
     includes = [includes] if isinstance(includes, str) else list(includes)
@@ -393,15 +391,6 @@ def summarise(config, values, report, pending, transistors):
     return tables
 
 
-def bench_folders(values, config):
-    """{bench: {folder: point}}: the run folders that values.csv holds values from."""
-    found = {}
-    for row in config["rows"]:
-        for point, _ in values.get(row["name"], []):
-            found.setdefault(row["figure"].split(".", 1)[0], {})[folder_of(point)] = point
-    return found
-
-
 def typical_folder(folders, bench, corners, mode="full"):
     """The bench's folder at tt, 27 C, lscale 1, in the mode (an explicit temp=27 first), or None."""
     points = folders.get(bench, {})
@@ -414,8 +403,8 @@ def typical_folder(folders, bench, corners, mode="full"):
 # ---- files of the benches --------------------------------------------------------------------
 
 def read_touchstone(path):
-    """Frequencies (Hz) and S (n x 2 x 2) of the 2-port Touchstone file that ngspice's wrs2p writes."""
-    option, numbers = None, []
+    """Frequencies (Hz) and S (n x 2 x 2) of a 2-port Touchstone file, its reference checked."""
+    option, numbers = [], []
     for line in needed(path).read_text().splitlines():
         text = line.split("!", 1)[0].strip()
         if text.startswith("#"):
@@ -423,14 +412,16 @@ def read_touchstone(path):
         elif text:
             numbers.extend(number(word, path) for word in text.split())
     scale = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
-    if not option or option[0] not in scale or option[1:] != ["s", "ri", "r", f"{REFERENCE_OHM:g}"]:
-        raise DatasheetError(f"{path}: the option line is {option}, not '# Hz S RI R {REFERENCE_OHM:g}'")
-    if not numbers or len(numbers) % 9:
-        raise DatasheetError(f"{path}: {len(numbers)} numbers do not make 2-port lines of 9")
+    reference = number(option[option.index("r") + 1], path) if "r" in option[:-1] else 50.0
+    if "s" not in option or reference != REFERENCE_OHM or not numbers or len(numbers) % 9:
+        raise DatasheetError(f"{path}: not 2-port S-parameters on {REFERENCE_OHM:g} ohm in lines of 9 numbers")
+    form = next((word for word in option if word in ("ri", "ma", "db")), "ma")
     data = np.array(numbers).reshape(-1, 9)
+    a, b = data[:, 1::2], data[:, 2::2]
+    s = a + 1j * b if form == "ri" else (10 ** (a / 20) if form == "db" else a) * np.exp(1j * np.radians(b))
     # Touchstone 1 orders a 2-port's columns S11 S21 S12 S22
-    s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, 2, 2).transpose(0, 2, 1)
-    return data[:, 0] * scale[option[0]], s
+    frequency = data[:, 0] * scale[next((word for word in option if word in scale), "ghz")]
+    return frequency, s.reshape(-1, 2, 2).transpose(0, 2, 1)
 
 
 def read_post_log(path):
@@ -536,10 +527,9 @@ def plot_model_fit(folder, out):
     amam.plot(fit["pin_dbm"], fit["model_pout_dbm"], "-", color="black", label="model")
     ampm.plot(fit["pin_dbm"], fit["phase_deg"], "o", markersize=3, color="tab:blue", label="transistors")
     ampm.plot(fit["pin_dbm"], fit["model_phase_deg"], "-", color="black", label="model")
-    amam.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
-    ampm.set(xlabel="available input power (dBm)", ylabel="phase from small signal (deg)")
-    amam.set_title("AM-AM", fontsize=9)
-    ampm.set_title("AM-PM", fontsize=9)
+    for axes, title, unit in ((amam, "AM-AM", "output power (dBm)"), (ampm, "AM-PM", "phase from small signal (deg)")):
+        axes.set(xlabel="available input power (dBm)", ylabel=unit)
+        axes.set_title(title, fontsize=9)
     save(figure, out / "datasheet_model_fit.png", amam, ampm)
 
 
@@ -646,7 +636,8 @@ def not_made(root, config, report, folders, pending):
     modes_of.setdefault(MODEL_BENCH, set()).update(mode_of(p, corners) for p in folders.get(MODEL_BENCH, {}).values())
     full_only = [bench for bench, modes in modes_of.items() if modes == {"full"}]
     counts = {bench: sum(p["sample"] is not None for p in points.values()) for bench, points in folders.items()}
-    sampled = sorted({MODE_WORDS[mode] for row in rows if row.get("samples") for mode in row["modes"]})
+    sampled = sorted({MODE_WORDS[mode_of(p, corners)] for points in folders.values() for p in points.values()
+                      if p["sample"] is not None})
     lumped = [name for name in dict.fromkeys([*config["library"], *config["cells"]]) if name not in (CORE, *CORE_LEAVES)
               and not {"layout", "extracted"} & set(config["cells"].get(name, {}))]
     quality = re.search(rf"Q = ({NUMBER})", needed(root / COIL).read_text())
@@ -658,13 +649,14 @@ def not_made(root, config, report, folders, pending):
     items = [
         (f"No low-power model: the behavioural model ({MODEL_SOURCE}) is fitted at full power only, so the "
          "low-power rows judge the transistors alone, and IM3, OIP3 and the noise floor are not given in low power.",
-         "low" not in modes_of[MODEL_BENCH]),
+         modes_of[MODEL_BENCH] == {"full"}),
         (f"No low-power run of {', '.join(full_only)}: no row of the configuration sets lp = 1 on them.", full_only),
         ("No RF figures when off: the configuration has no isolation or S-parameter row with EN low.",
          not any("off" in row["modes"] for row in rows if bench_of[row["name"]] == "sparam")),
         (f"No mismatch samples on {', '.join(bench for bench in folders if not counts[bench])}: only "
          + " and ".join(f"{bench} ({count} samples)" for bench, count in counts.items() if count)
-         + f" ran them, in {' and '.join(sampled)} only.", any(counts.values())),
+         + f" ran them, in {' and '.join(sampled)} only.", sampled),
+        ("No mismatch samples: no value of this run comes from a mismatch sample.", not sampled),
         (f"No extraction of the matches or the coils: {', '.join(lumped)} run from their netlists; every coil is a "
          f"lumped L with series R for Q = {quality[1]} ({COIL}).", lumped),
         ("No EM simulation of the package, the bond wires or the on-chip straps: the bonds are the lumped L_vdd "
@@ -718,17 +710,12 @@ def reference_current(root, config):
     return next(iter(found.values()))
 
 
-def passives(corner):
-    kinds = {key: corner[key] for key in ("res", "cap", "hbt") if key in corner}
-    if len(kinds) == 3 and len(set(kinds.values())) == 1:
-        return next(iter(kinds.values()))
-    return ", ".join(f"{key} {value}" for key, value in kinds.items()) or "typical"
-
-
 def state_text(line):
-    """met, missed or not run, with pending and stretch where they apply."""
-    words = [line["state"]] + ([] if line["state"] in ("met", "not run") else
-                               ["pending" if line["reason"] else "not pending"])
+    """met, missed or not run, with pending and stretch where they apply; a met row still pending is named."""
+    if line["state"] == "met":
+        words = ["met", "still pending"] if line["reason"] else ["met"]
+    else:
+        words = [line["state"]] + ([] if line["state"] == "not run" else ["pending" if line["reason"] else "not pending"])
     return ("stretch, " if line["stretch"] else "") + ", ".join(words)
 
 
@@ -775,8 +762,11 @@ def render(c):
              "signoff runs each row at these corners, at the temperatures the row names; the typical point is "
              f"{TYPICAL_CORNER} at {corners[TYPICAL_CORNER]['temp']:g} C.", "",
              "| corner | process | VDD | resistors, capacitors, HBTs |", "|---|---|---|---|"]
-    text += [f"| {name} | {corner['process']} | {corner['vdd']:.2f} V | {passives(corner)} |"
-             for name, corner in corners.items()]
+    for name, corner in corners.items():
+        kinds = {key: corner[key] for key in ("res", "cap", "hbt") if key in corner}
+        passives = (kinds["res"] if len(kinds) == 3 and len(set(kinds.values())) == 1 else
+                    ", ".join(f"{key} {value}" for key, value in kinds.items()) or "typical")
+        text.append(f"| {name} | {corner['process']} | {corner['vdd']:.2f} V | {passives} |")
 
     # Write one table for each mode
     tags = sorted({line["tag"] for lines in c["tables"].values() for line in lines} - {"-"})
@@ -818,8 +808,12 @@ def generate(args):
     report = read_report(run, config)
     say(f"checking the run's {len(report['inputs'])} inputs against {root}")
     check_inputs(report, root)
+    # Tag the transistors by the netlist that the run read
     extracted = config["cells"].get(CORE, {}).get("extracted")
-    transistors = "extracted" if extracted and extracted in report["inputs"] else "schematic"
+    if extracted and extracted not in report["inputs"]:
+        raise DatasheetError(f"the configuration gives {CORE} the extracted netlist {extracted}, but report.json's "
+                             "inputs do not list it, so the figures' tag is unknown")
+    transistors = "extracted" if extracted else "schematic"
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
 
     # Read the values and make the tables
@@ -828,7 +822,10 @@ def generate(args):
     tables = summarise(config, values, report, pending, transistors)
     for mode, lines in tables.items():
         say(f"{mode}: {len(lines)} rows, {sum(line['state'] == 'not run' for line in lines)} not run")
-    folders = bench_folders(values, config)
+    folders = {}
+    for row in config["rows"]:
+        for point, _ in values.get(row["name"], []):
+            folders.setdefault(row["figure"].split(".", 1)[0], {})[folder_of(point)] = point
     run_name = shown(run, root)
 
     # Write the plots and the datasheet beside them, then replace the old ones

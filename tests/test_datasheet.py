@@ -529,6 +529,7 @@ def test_header_names_run_commit_and_verdict(made):
     assert f"commit {commit};" in head and "**SIGNOFF OPEN**" in head
     assert "datasheet: reading" in out and "datasheet: wrote" in out
     assert "| EN | input |" in text and "| LP | input |" in text and "100 uA into IREF" in text
+    assert "| ss | ss | 1.62 V | wcs |" in text and "| tt | tt | 1.80 V | typical |" in text
 
 
 # Write small 640 x 400 plots, each linked, the low-power sweep beside full power's
@@ -611,6 +612,16 @@ def test_broken_run_fails(tmp_path, spoil, message):
     spoil(run)
     code, _, err = generate(tmp_path, root, run)
     assert code == 1 and message in err
+
+
+# Refuse to tag the figures when the run's inputs do not say which core netlist it read
+def test_unknown_netlist_fails(tmp_path):
+    root, run, _ = build(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    del report["inputs"]["build/layout/pa_core.extracted.spice"]
+    write(run / "report.json", json.dumps(report))
+    code, _, err = generate(tmp_path, root, run)
+    assert code == 1 and "the figures' tag is unknown" in err
 
 
 # Refuse a worst value that report.json does not give
