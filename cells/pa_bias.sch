@@ -151,10 +151,10 @@ C {lab_pin.sym} 1240 -900 0 0 {name=l87 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1280 -870 0 1 {name=l88 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1280 -900 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {MHR: M2's replica, two of its 10 um fingers at\nabout M2's idle current density: REF follows\nVgs2 over process and temperature} 1320 -950 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1260 -640 0 0 {name=RLEVEL w=1u l=33u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 -640 0 0 {name=RLEVEL w=1u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -670 0 1 {name=l90 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1260 -610 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {RLEVEL: about 8.6 kohm: X's level, about 0.5 V\non the replica's 0.08 mA; VG2 about 1.4 V at tt} 1320 -690 0 0 0.2 0.2 {layer=4}
+T {RLEVEL: about 9.4 kohm: X's level, about 0.55 V\non the replica's 0.08 mA; VG2 about 1.4 V at tt,\n1.5 V at ss, -40 C (MPS 0.12 V under the 1.62 V rail;\nthe follower holds VG2 with MPS in or out of\nsaturation); OP1dB 10.51 dBm at ss, 85 C} 1320 -690 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -380 0 0 {name=MPR w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -350 0 1 {name=l92 sig_type=std_logic lab=G0}
 C {lab_pin.sym} 1240 -380 0 0 {name=l93 sig_type=std_logic lab=G0}
