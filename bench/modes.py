@@ -12,31 +12,40 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import rfmeas  # noqa: E402
 from noisefloor import hierarchy, subcircuits  # noqa: E402
-from runner import F0, RAMP, T0, BenchError, Runner, tau_bias  # noqa: E402
+from runner import F0, RAMP, ROOT, T0, BenchError, Runner, spice_number, tau_bias  # noqa: E402
 
 WRITER = "bench/modes.py"
 RAIL_MAX = 1.98                 # the rail's top: mode changes under drive and the power-up ramp
-IREF_A = 300e-6                 # the bench reference, as in every other bench
+IREF_A = 100e-6                 # the bench reference, as in every other bench
 EDGE = 1e-9                     # EN, LP and IREF edges
 SMALL_DRIVE_DBM = -20.0         # turn-on and turn-off: available power at F0
 ON_WITHIN_DB = 0.5              # turned on: RFOUT's envelope within this of its settled value
 OFF_BELOW_DB = 40.0             # turned off: RFOUT's envelope this far below its settled on value
 SETTLED_DB = 0.1                # an on envelope drifting more than this over SETTLED_SPAN is not settled
 SETTLED_SPAN = 200e-9
+TURN_ON_HOLD = 800e-9           # EN high this long under the small drive: turn-on up to 600 ns is resolved
+TURN_OFF_HOLD = 150e-9          # then EN low this long (turn-off takes about 5 ns)
+# mode_change's P1dB sweep: the stress schedule's lowest step, then its 1 dB steps from -7 dBm. It
+# leaves out stress's coarse steps between (-28 to -10 dBm), which P1dB's definition never reads,
+# and its top steps; an input P1dB outside -7 to +3 dBm stops the case with an error.
+CHANGE_SWEEP_DBM = [-35.0] + [float(p) for p in range(-7, 4)]
+BACK_WITHIN_V = 0.01            # mode_change: VB and VG2 back within this of their values before the change
 RATINGS = {"lv": 1.2, "hv": 3.3}  # abs(Vds), abs(Vgs), abs(Vgd) of the thin and thick oxide
 CORE_CELLS = {"pa_core", "pa_bias", "pa_cs_lv", "pa_cg_hv"}
+LEAF_CELLS = ["pa_cs_lv", "pa_cg_hv", "pa_bias"]  # the schematic's leaves of pa_core, each device of which must be found
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(?:rf)?[np]mos$")
 
-# The amplifier's pins on the bench's nodes, in thawstack_pa's port order. With EN and LP in the
-# bias, this one line becomes ["rfin", "rfout", "vdd", "0", "iref", "en", "lp"].
-PINS = ["rfin", "rfout", "vdd", "0", "iref"]
+# The amplifier's pins on the bench's nodes, in thawstack_pa's port order
+PINS = ["rfin", "rfout", "vdd", "0", "iref", "en", "lp"]
 
 
-def amplifier(en, lp):
-    """The mode pins' sources and the amplifier's instance; en and lp are SPICE source values."""
+def amplifier(en, lp, ground="0"):
+    """The mode pins' sources and the amplifier's instance; en and lp are SPICE source values, ground
+    the node of its VSS pin."""
+    pins = [ground if pin == "0" else pin for pin in PINS]
     return f"""ven en 0 {en}
 vlp lp 0 {lp}
-xpa {' '.join(PINS)} thawstack_pa lscale={{lscale}}
+xpa {' '.join(pins)} thawstack_pa lscale={{lscale}}
 """
 
 
@@ -56,10 +65,23 @@ class Mos:
     model: str
     oxide: str                  # lv or hv
     nodes: dict                 # terminal -> flat node ("0" for the bench ground): d, g, s, b
+    sizes: dict = dataclasses.field(default_factory=dict)  # w, l, ng, m as numbers, where the line gives them
 
     @property
     def rating(self):
         return RATINGS[self.oxide]
+
+
+SIZE_DEFAULTS = {"ng": 1.0, "m": 1.0}
+
+
+def sizes(params):
+    """w, l, ng and m of an instance line's parameters, as numbers; ng and m are 1 where absent."""
+    found = dict(SIZE_DEFAULTS)
+    for key in ("w", "l", "ng", "m"):
+        if key in params:
+            found[key] = spice_number(params[key])
+    return found
 
 
 def flat_node(cells, levels, node):
@@ -86,7 +108,7 @@ def core_devices(*texts):
 
     def visit(levels):
         cell = levels[-1][2]
-        for instance, (nodes, child, _) in cells[cell][1].items():
+        for instance, (nodes, child, params) in cells[cell][1].items():
             if child in cells:
                 visit(levels + [(instance, nodes, child)])
                 continue
@@ -97,13 +119,83 @@ def core_devices(*texts):
                 raise BenchError(f"{instance} ({child}) in {cell} has {len(nodes)} terminals, not d g s b")
             name = ".".join([level[0] for level in levels] + [instance])
             terminals = {key: flat_node(cells, levels, node) for key, node in zip("dgsb", nodes)}
-            found.append(Mos(name, child, model[1], terminals))
+            found.append(Mos(name, child, model[1], terminals, sizes(params)))
 
     visit([("xpa", PINS, "thawstack_pa")])
     for oxide in RATINGS:
         if not any(device.oxide == oxide for device in found):
             raise BenchError(f"no {oxide} MOS found in {', '.join(sorted(CORE_CELLS))}: the core is not in the netlist")
     return found
+
+
+# ---- every schematic device found -------------------------------------------------------------
+
+def schematic_devices(core_text, *leaf_texts):
+    """{(instance, device): (model, sizes)}: every lv and hv MOS of the leaves that the schematic's
+    pa_core places (spice/pa_core.spice and the leaves' netlists)."""
+    cells = hierarchy(subcircuits(core_text, *leaf_texts))
+    if "pa_core" not in cells:
+        raise BenchError("no .subckt pa_core in the schematic's core")
+    expected = {}
+    for instance, (_, cell, _) in cells["pa_core"][1].items():
+        if cell not in cells:
+            raise BenchError(f"pa_core places {cell} as {instance}, and no netlist given defines it")
+        for device, (_, model, params) in cells[cell][1].items():
+            if MOS_MODEL.match(model):
+                expected[(instance, device)] = (model, sizes(params))
+    placed = {cell for _, cell, _ in cells["pa_core"][1].values()}
+    if absent := [cell for cell in LEAF_CELLS if cell not in placed]:
+        raise BenchError(f"the schematic's pa_core does not place {', '.join(absent)}")
+    return expected
+
+
+def same_sizes(a, b):
+    return all(abs(a.get(key, 0.0) - b.get(key, 0.0)) <= 1e-6 * max(abs(a.get(key, 0.0)), 1e-12)
+               for key in ("w", "l", "ng"))
+
+
+def check_found(devices, expected, core="xpa.xcore."):
+    """Every schematic device among the walked ones; returns the walked devices that no schematic
+    device names (the extraction's dummies and loose fingers), which are judged as well.
+
+    The schematic's flat name is xpa.xcore.INSTANCE.DEVICE; the extraction's pa_core is flat and
+    names it xpa.xcore.INSTANCE_DEVICE, with copies of one drawn cell joined into one line with m
+    (the ten M1 units are xcs_xm1a with m = 10). So the schematic devices of one instance with one
+    model and one w, l and ng are counted together: the walked devices that carry their names, with
+    the same model and sizes, must hold as many of them in m."""
+    by_local = {}
+    for device in devices:
+        if device.name.startswith(core):
+            by_local[device.name[len(core):]] = device
+    groups = {}
+    for (instance, name), (model, size) in expected.items():
+        key = (instance, model, size.get("w"), size.get("l"), size.get("ng"))
+        groups.setdefault(key, {"want": 0.0, "have": 0.0, "names": [], "size": size})
+        groups[key]["want"] += size["m"]
+        groups[key]["names"].append(name)
+    claimed = set()
+    errors = []
+    for (instance, model, *_), group in groups.items():
+        for name in group["names"]:
+            for local in (f"{instance}.{name}", f"{instance}_{name}"):
+                device = by_local.get(local)
+                if device is None:
+                    continue
+                if device.model != model or not same_sizes(device.sizes, group["size"]):
+                    errors.append(f"{device.name} is {device.model} {device_size(device.sizes)}, the schematic's "
+                                  f"{instance}.{name} is {model} {device_size(group['size'])}")
+                group["have"] += device.sizes.get("m", 1.0)
+                claimed.add(device.name)
+        if abs(group["have"] - group["want"]) > 1e-9:
+            errors.append(f"{instance}: {', '.join(group['names'])} ({model} {device_size(group['size'])}) count "
+                          f"m = {group['want']:g} on the schematic and m = {group['have']:g} among the devices found")
+    if errors:
+        raise BenchError("the core's devices do not match the schematic: " + "; ".join(errors))
+    return [device for device in devices if device.name not in claimed]
+
+
+def device_size(size):
+    return f"w={size.get('w', 0) * 1e6:g}u l={size.get('l', 0) * 1e6:g}u ng={size.get('ng', 1):g}"
 
 
 def probes(devices):
@@ -234,10 +326,9 @@ def reference(points=None):
     return f"vref vref 0 {{vdd}}\niref vref iref {value}\n"
 
 
-def mode_level(runner):
-    """LP's level as the deck parameter lp sets it: lp from signoff's header where a row sets it, else 0."""
-    found = re.findall(r"(?im)^\.param\s+lp\s*=\s*(\S+)", runner.header.read_text())
-    return ("{lp*vdd}", "") if found else ("0", "* the header sets no lp: full power (lp = 0)\n")
+def lp_pin(runner):
+    """LP's level in the mode that signoff gives (deck parameter lp, full power where no row sets it)."""
+    return f"{{{runner.lp}*vdd}}"
 
 
 def write_deck(runner, name, title, body, tstop, tmax, saves):
@@ -260,39 +351,64 @@ def need_rail_max(runner, case):
         raise BenchError(f"{case} runs at {RAIL_MAX} V and this run's rail is {runner.vdd} V: add --at vdd={RAIL_MAX}")
 
 
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop] (trapezoids on the simulator's points)."""
+    inside = (t >= start - 1e-15) & (t <= stop + 1e-15)
+    if inside.sum() < 10:
+        raise BenchError(f"too few time points between {start * 1e9:.0f} and {stop * 1e9:.0f} ns to average")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
 # ---- the cases --------------------------------------------------------------------------------
 
 def off_current(runner, devices):
-    """EN low, reference applied, no drive: the VDD pin's mean current once settled."""
+    """EN low, reference applied, no drive: the rail's mean current once settled.
+
+    The figure is the current out of the amplifier's VSS pin, through a 0 V source: all that the VDD,
+    IREF, EN and LP pins put in. With EN low MCLAMP ties IREF's pin to VDD and MPASS opens, so the
+    reference's 100 uA comes back out of the VDD pin (about -100 uA); i(vdd) + i(vref), what the
+    rail feeds the VDD pin and the reference together, is printed beside it as a check.
+
+    IREF's pin with EN low and the reference still applied sits just above VDD, by MCLAMP's drop on
+    100 uA: +6.1 mV at ff, -40 C, 1.98 V and +12.8 mV at ss, 85 C, 1.62 V (extracted core,
+    2026-12-24). A reference fed from the rail is then left with a few mV across it; an ideal one
+    returns its current to the rail through MCLAMP."""
     tstop, window = 400e-9, 100e-9
-    lp, note = mode_level(runner)
-    body = note + drive(None) + amplifier("0", lp) + "vdd vdd 0 {vdd}\n" + reference()
-    write_deck(runner, "off_current", "modes: off current, EN low, reference applied", body, tstop, 0.5e-9, ["i(vdd)"])
-    wave = runner.run("off_current", ["i(vdd)"], tstop)
-    t, pin = wave["time"], -wave["i(vdd)"]
-    means = []
-    for end in (tstop - window, tstop):
-        inside = (t >= end - window) & (t <= end)
-        if inside.sum() < 10:
-            raise BenchError("off_current: too few time points in the averaging window")
-        means.append(float(np.trapezoid(pin[inside], t[inside]) / (t[inside][-1] - t[inside][0])))
+    saves = ["i(vss)", "i(vdd)", "i(vref)", "v(iref)", "v(vdd)"] + probes(devices)
+    body = (drive(None) + amplifier("0", lp_pin(runner), ground="vss") + "vss vss 0 0\n" + "vdd vdd 0 {vdd}\n"
+            + reference())
+    write_deck(runner, "off_current", "modes: off current, EN low, reference applied", body, tstop, 0.5e-9, saves)
+    print(f"# off_current: EN low from the start, IREF {IREF_A * 1e6:g} uA from the rail, {tstop * 1e9:.0f} ns")
+    wave = runner.run("off_current", saves, tstop)
+    t = wave["time"]
+    ground = wave["i(vss)"]
+    means = [window_mean(t, ground, end - window, end) for end in (tstop - window, tstop)]
     if abs(means[1] - means[0]) > 0.02 * abs(means[1]) + 10e-9:
         raise BenchError(f"off_current: the rail current moves from {means[0] * 1e6:.4f} uA to {means[1] * 1e6:.4f} uA "
                          f"between the last two {window * 1e9:.0f} ns: not settled")
-    print(f"# off_current: VDD pin {means[1] * 1e6:.4f} uA, mean of the last {window * 1e9:.0f} ns of {tstop * 1e9:.0f} ns")
-    return {"off_current_ua": means[1] * 1e6}
+    vdd_pin = window_mean(t, -wave["i(vdd)"], tstop - window, tstop)
+    reference_pin = window_mean(t, -wave["i(vref)"], tstop - window, tstop)
+    iref_above = window_mean(t, wave["v(iref)"] - wave["v(vdd)"], tstop - window, tstop)
+    print(f"# off_current: VSS pin {means[1] * 1e6:.6f} uA (mean of the last {window * 1e9:.0f} ns); VDD pin "
+          f"{vdd_pin * 1e6:.4f} uA and reference {reference_pin * 1e6:.4f} uA, together {(vdd_pin + reference_pin) * 1e6:.6f} uA")
+    print(f"# off_current: IREF's pin at VDD {iref_above * 1e3:+.3f} mV")
+    figures = {"off_current_ua": means[1] * 1e6, "off_vdd_pin_ua": vdd_pin * 1e6,
+               "off_iref_above_vdd_mv": iref_above * 1e3}
+    figures.update(judge("off_current", devices, device_peaks(wave, devices)))
+    return figures
 
 
 def turn(runner, devices):
     """A small drive held while EN rises, then falls: turn-on and turn-off times."""
-    t_rise, window = 100e-9, 1.2e-6
-    t_fall = t_rise + window
-    tstop = t_fall + window
-    lp, note = mode_level(runner)
+    t_rise = 50e-9
+    t_fall = t_rise + TURN_ON_HOLD
+    tstop = t_fall + TURN_OFF_HOLD
     en = pwl([(0.0, 0.0), (t_rise, 0.0), (t_rise + EDGE, runner.vdd), (t_fall, runner.vdd), (t_fall + EDGE, 0.0)])
-    body = note + drive(SMALL_DRIVE_DBM) + amplifier(en, lp) + "vdd vdd 0 {vdd}\n" + reference()
+    body = drive(SMALL_DRIVE_DBM) + amplifier(en, lp_pin(runner)) + "vdd vdd 0 {vdd}\n" + reference()
     saves = ["v(emf)", "v(rfout)"]
     write_deck(runner, "turn", f"modes: EN stepped under {SMALL_DRIVE_DBM} dBm", body, tstop, T0 / 40, saves)
+    print(f"# turn: EN rises at {t_rise * 1e9:.0f} ns and falls at {t_fall * 1e9:.0f} ns, {SMALL_DRIVE_DBM} dBm "
+          f"available, lp = {runner.lp}, {tstop * 1e9:.0f} ns")
     wave = runner.run("turn", saves, tstop)
     t = wave["time"]
     pin = rfmeas.available_power_dbm(abs(rfmeas.tone(t, wave["v(emf)"], F0, t_fall, 10)))
@@ -319,54 +435,82 @@ def turn(runner, devices):
 
 
 def full_power_p1db(runner):
-    """This corner's input P1dB at full power, with the project's one definition (the stress bench's sweep)."""
+    """This corner's input P1dB at full power: the stress bench's sweep (its hold, step and definition)
+    on CHANGE_SWEEP_DBM, the stress schedule's lowest step and its 1 dB steps around compression."""
     import stress
-    ip1db, _ = stress.sweep(runner, 7 * tau_bias())
+    ip1db, _ = stress.sweep(runner, 7 * tau_bias(0), CHANGE_SWEEP_DBM)
     return ip1db
+
+
+def bias_back(wave, before, end):
+    """VB and VG2 against the core ground: mean over 10 periods before the change and at the case's end."""
+    t = wave["time"]
+    back = {}
+    for node in ("vb", "vg2"):
+        v = wave[f"v(xpa.{node})"] - wave["v(xpa.vssi)"]
+        back[node] = (window_mean(t, v, before - 10 * T0, before), window_mean(t, v, end - 10 * T0, end))
+    return back
 
 
 def mode_change(runner, devices):
     """The full-power P1dB drive at the rail's top while EN, LP and IREF each leave and come back."""
     need_rail_max(runner, "mode_change")
+    if runner.lp != 0:
+        raise BenchError(f"mode_change starts at full power and toggles LP itself: run it at lp = 0, not {runner.lp}")
     ip1db = full_power_p1db(runner)
     print(f"# mode_change: full-power input P1dB {ip1db:.3f} dBm at {runner.vdd} V")
-    hold_on, hold_changed, hold_back = 7 * tau_bias(), 500e-9, 300e-9
-    t_change = RAMP + hold_on
-    t_back = t_change + hold_changed
-    tstop = t_back + hold_back
+    t_change = RAMP + 7 * tau_bias(0)
     vdd = runner.vdd
-    saves = probes(devices)
+    saves = sorted(set(probes(devices)) | {"v(xpa.vb)", "v(xpa.vg2)", "v(xpa.vssi)"})
+    # Hold each change and each restore until its transient is over: EN's fall is done in 25 ns, its
+    # rise is slewed by MPS's current into CG (about 0.22 us at ff, -40 C); LP settles in 7 x its
+    # tau. IREF's removal has not settled at 0.2 us (VB and VG2 still fall a few mV in 25 ns).
     changes = {
-        "mode_en": (amplifier(pwl(toggle(0.0, vdd, t_change, t_back)), "0"), reference(), "EN falls and rises"),
-        "mode_lp": (amplifier("{vdd}", pwl(toggle(vdd, 0.0, t_change, t_back))), reference(), "LP rises and falls"),
-        "mode_iref": (amplifier("{vdd}", "0"), reference(toggle(0.0, IREF_A, t_change, t_back)), "IREF removed and restored"),
+        "mode_en": ("EN falls and rises", 100e-9, 300e-9,
+                    lambda t_back: (amplifier(pwl(toggle(0.0, vdd, t_change, t_back)), "0"), reference())),
+        "mode_lp": ("LP rises and falls", 7 * tau_bias(1), 7 * tau_bias(0) + 40e-9,
+                    lambda t_back: (amplifier("{vdd}", pwl(toggle(vdd, 0.0, t_change, t_back))), reference())),
+        "mode_iref": ("IREF removed and restored", 200e-9, 300e-9,
+                      lambda t_back: (amplifier("{vdd}", "0"), reference(toggle(0.0, IREF_A, t_change, t_back)))),
     }
     figures = {}
-    for name, (pins, iref, what) in changes.items():
-        body = drive(ip1db) + pins + "vdd vdd 0 {vdd}\n" + iref
+    errors = []
+    for name, (what, changed, back, pins) in changes.items():
+        t_back = t_change + changed
+        tstop = t_back + back
+        amplifier_lines, iref = pins(t_back)
+        body = drive(ip1db) + amplifier_lines + "vdd vdd 0 {vdd}\n" + iref
         write_deck(runner, name, f"modes: {what} under the full-power P1dB drive", body, tstop, T0 / 100, saves)
-        print(f"# {name}: {what} at {t_change * 1e9:.0f} ns and {t_back * 1e9:.0f} ns, {ip1db:.3f} dBm available")
+        print(f"# {name}: {what} at {t_change * 1e9:.0f} ns and {t_back * 1e9:.0f} ns, {ip1db:.3f} dBm available, "
+              f"{tstop * 1e9:.0f} ns")
         wave = runner.run(name, saves, tstop)
         figures.update(judge(name, devices, device_peaks(wave, devices)))
+        for node, (before, after) in bias_back(wave, t_change, tstop).items():
+            print(f"# {name}: {node.upper()} {before:.4f} V before the change, {after:.4f} V at the end")
+            if abs(after - before) > BACK_WITHIN_V:
+                errors.append(f"{name}: {node.upper()} is {after:.4f} V at the end, {before:.4f} V before the change: "
+                              f"not back within {BACK_WITHIN_V * 1e3:.0f} mV, so the restore's transient is cut off")
     for oxide in RATINGS:
         figures[f"mode_change_{oxide}_peak_v"] = max(figures[f"{name}_{oxide}_peak_v"] for name in changes)
     figures["mode_change_ip1db_dbm"] = ip1db
+    if errors:
+        raise CaseError("; ".join(errors), figures)
     return figures
 
 
 def power_up(runner, devices):
-    """IREF absent, EN low: the rail ramped from 0 in 1 us and in 100 us, then held."""
+    """IREF absent, EN low: the rail ramped from 0 in 1 us and in 100 us, then held. No drive, so the
+    100 us ramp takes a coarse step."""
     need_rail_max(runner, "power_up")
     saves = probes(devices)
     figures = {}
     for name, ramp, tmax in (("power_up_1us", 1e-6, 1e-9), ("power_up_100us", 100e-6, 50e-9)):
         tstop = ramp + 1e-6
         rail = pwl([(0.0, 0.0), (ramp, runner.vdd)])
-        lp, note = mode_level(runner)
-        lp_pin = "0" if lp == "0" else f"pwl(0 0 {ramp:.6e} {{lp*vdd}})"
-        body = note + drive(None) + amplifier("0", lp_pin) + f"vdd vdd 0 {rail}\n" + reference([])
+        lp = "0" if runner.lp == 0 else pwl([(0.0, 0.0), (ramp, runner.vdd)])
+        body = drive(None) + amplifier("0", lp) + f"vdd vdd 0 {rail}\n" + reference([])
         write_deck(runner, name, f"modes: rail ramped in {ramp * 1e6:g} us, IREF absent, EN low", body, tstop, tmax, saves)
-        print(f"# {name}: rail 0 to {runner.vdd} V in {ramp * 1e6:g} us, held {(tstop - ramp) * 1e6:g} us")
+        print(f"# {name}: rail 0 to {runner.vdd} V in {ramp * 1e6:g} us, held {(tstop - ramp) * 1e6:g} us, lp = {runner.lp}")
         wave = runner.run(name, saves, tstop)
         figures.update(judge(name, devices, device_peaks(wave, devices)))
     for oxide in RATINGS:
@@ -378,15 +522,27 @@ RUNS = {"off_current": off_current, "turn": turn, "mode_change": mode_change, "p
 CASES = list(RUNS)
 
 
+def schematic_reference():
+    """The schematic's pa_core and leaves, which every walked core must hold."""
+    paths = [ROOT / "spice" / "pa_core.spice"] + [ROOT / "netlist" / f"{cell}.spice" for cell in LEAF_CELLS]
+    if absent := [str(path) for path in paths if not path.is_file()]:
+        raise BenchError(f"{', '.join(absent)} missing: run make -f Makefile.netlist netlist")
+    return schematic_devices(*(path.read_text() for path in paths))
+
+
 def main(argv):
     cases = argv or CASES
     if unknown := [case for case in cases if case not in RUNS]:
         raise BenchError(f"no case {', '.join(unknown)}; the cases are {', '.join(CASES)}")
     runner = Runner()
     devices = core_devices(runner.amplifier.read_text(), runner.netlist.read_text())
+    extra = check_found(devices, schematic_reference())
     print(f"# modes at vdd = {runner.vdd:g} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-          f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C; {len(devices)} MOS in the core "
-          f"({sum(d.oxide == 'lv' for d in devices)} lv, {sum(d.oxide == 'hv' for d in devices)} hv); cases {' '.join(cases)}")
+          f"temp {os.environ.get('SIGNOFF_TEMP', '?')} C, lp = {runner.lp}; {len(devices)} MOS in the core "
+          f"({sum(d.oxide == 'lv' for d in devices)} lv, {sum(d.oxide == 'hv' for d in devices)} hv), every "
+          f"schematic device found; cases {' '.join(cases)}")
+    if extra:
+        print(f"# beyond the schematic's devices, judged too: {' '.join(d.name for d in extra)}")
     failed = []
     for case in cases:
         print(f"# case {case}")

@@ -14,9 +14,9 @@ from runner import BenchError  # noqa: E402
 F0 = 2.4e9
 T0 = 1 / F0
 
-TOP = """.subckt thawstack_pa RFIN RFOUT VDD VSS IREF lscale=1
+TOP = """.subckt thawstack_pa RFIN RFOUT VDD VSS IREF EN LP lscale=1
 XMI RFIN G VSSI pa_match_in
-XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI pa_core
+XCORE G VB X D VG2 VR VSSI VSSC IREF VDDI EN LP pa_core
 LVDD VDD VDDI {0.5n*lscale}
 LGND VSSI VSS {0.2n*lscale}
 .ends thawstack_pa
@@ -34,16 +34,31 @@ XRG G VB VSS rppd w=5u l=3.6u m=1 b=0
 XM2A D VG2 X VSS sg13_hv_nmos w=300u l=0.45u ng=30 m=1
 XR1 VR VG2 VSS rsil w=4u l=4u m=1 b=0
 .ends
-.subckt pa_bias IREF VB VR VDD VSS
+.subckt pa_bias IREF VB VR VDD VSS EN LP
 XMPS VR PG VDD VDD sg13_lv_pmos w=6750u l=1u ng=225 m=1
 XMCAS PG IREF CM VSS sg13_hv_nmos w=100u
 + l=0.45u ng=4 m=1
+XMOFF PG EN VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1 m=1
 .ends
-.subckt pa_core G VB X D VG2 VR VSS VSSC IREF VDD
+"""
+
+CORE = """.subckt pa_core G VB X D VG2 VR VSS VSSC IREF VDD EN LP
 XCS G VB X VSS pa_cs_lv
 XCG X D VG2 VR VSS VSSC pa_cg_hv
-XBIAS IREF VB VR VDD VSS pa_bias
+XBIAS IREF VB VR VDD VSS EN LP pa_bias
 .ends pa_core
+"""
+
+# The drawn core as the extraction gives it: flat, INSTANCE_DEVICE names, M1's two units joined into
+# one line with m = 2, a dummy finger beside MPS, and the terminals of some devices swapped.
+EXTRACTED = """.subckt pa_core G VB X D VG2 VR VSS VSSC IREF VDD EN LP
+XCS_XM1A VSS G X VSS sg13_lv_nmos w=70u ng=7 ad=1e-11 l=0.13u pre_layout=0 m=2
+XCG_XM2A D VG2 X VSS sg13_hv_nmos w=300u ng=30 l=0.45u pre_layout=0 m=1
+XBIAS_XMPS VDD XBIAS_XMPS_G VR VDD sg13_lv_pmos w=6750u ng=225 l=1u m=1
+XBIAS_XMPS_2 VDD VDD VDD VDD sg13_lv_pmos w=30u ng=1 l=1u m=1
+XBIAS_XMCAS XBIAS_XMCAS_S IREF XBIAS_XMPS_G VSS sg13_hv_nmos w=100u ng=4 l=0.45u m=1
+XBIAS_XMOFF VDD EN XBIAS_XMPS_G VDD sg13_hv_pmos w=10u ng=1 l=0.45u m=1
+.ends
 """
 
 
@@ -54,29 +69,32 @@ def by_name(devices):
 # ---- devices ----------------------------------------------------------------------------------
 
 def test_core_devices_walk_the_hierarchy():
-    found = by_name(modes.core_devices(TOP, LEAVES))
-    assert sorted(found) == ["xpa.xcore.xbias.xmcas", "xpa.xcore.xbias.xmps", "xpa.xcore.xcg.xm2a",
-                             "xpa.xcore.xcs.xm1a", "xpa.xcore.xcs.xm1b"]
+    found = by_name(modes.core_devices(TOP, LEAVES, CORE))
+    assert sorted(found) == ["xpa.xcore.xbias.xmcas", "xpa.xcore.xbias.xmoff", "xpa.xcore.xbias.xmps",
+                             "xpa.xcore.xcg.xm2a", "xpa.xcore.xcs.xm1a", "xpa.xcore.xcs.xm1b"]
     assert found["xpa.xcore.xcs.xm1a"].nodes == {"d": "xpa.x", "g": "xpa.g", "s": "xpa.vssi", "b": "xpa.vssi"}
     assert found["xpa.xcore.xbias.xmps"].nodes == {"d": "xpa.vr", "g": "xpa.xcore.xbias.pg", "s": "xpa.vddi",
                                                   "b": "xpa.vddi"}
     assert found["xpa.xcore.xbias.xmcas"].nodes["g"] == "iref"
     assert (found["xpa.xcore.xbias.xmps"].oxide, found["xpa.xcore.xbias.xmps"].rating) == ("lv", 1.2)
     assert (found["xpa.xcore.xcg.xm2a"].oxide, found["xpa.xcore.xcg.xm2a"].rating) == ("hv", 3.3)
+    assert found["xpa.xcore.xbias.xmoff"].nodes["g"] == "en"
+    assert found["xpa.xcore.xbias.xmcas"].sizes == {"w": pytest.approx(100e-6), "l": pytest.approx(0.45e-6),
+                                                   "ng": 4.0, "m": 1.0}
 
 
 def test_core_devices_leave_out_the_matches():
-    assert not [d for d in modes.core_devices(TOP, LEAVES) if ".xmi." in d.name]
+    assert not [d for d in modes.core_devices(TOP, LEAVES, CORE) if ".xmi." in d.name]
 
 
 def test_flat_extracted_core():
-    flat = """.subckt pa_core G VB X D VG2 VR VSS VSSC IREF VDD
+    flat = """.subckt pa_core G VB X D VG2 VR VSS VSSC IREF VDD EN LP
 X0 X G VSS VSS sg13_lv_nmos w=700u l=0.13u ng=70
 X1 D VG2 X VSS sg13_hv_nmos w=300u l=0.45u ng=30
 X2 VR a_12_34# VDD VDD sg13_hv_pmos w=100u l=0.5u
 .ends
 """
-    found = by_name(modes.core_devices(TOP, LEAVES + flat))
+    found = by_name(modes.core_devices(TOP, LEAVES, flat))
     assert sorted(found) == ["xpa.xcore.x0", "xpa.xcore.x1", "xpa.xcore.x2"]
     assert found["xpa.xcore.x2"].nodes["g"] == "xpa.xcore.a_12_34#"
     assert found["xpa.xcore.x2"].oxide == "hv"
@@ -91,21 +109,24 @@ XSW VB EN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XLP VB LP VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends
 """
-    monkeypatch.setattr(modes, "PINS", ["rfin", "rfout", "vdd", "0", "iref", "en", "lp"])
     found = by_name(modes.core_devices(top))
     assert found["xpa.xcore.xsw"].nodes == {"d": "xpa.vb", "g": "en", "s": "0", "b": "0"}
     assert found["xpa.xcore.xlp"].nodes["s"] == "vdd"
     assert "v(0)" not in modes.probes(found.values())
 
 
-def test_pin_count_must_match(monkeypatch):
-    monkeypatch.setattr(modes, "PINS", ["rfin", "rfout", "vdd", "0", "iref", "en", "lp"])
+def test_seven_pins():
+    assert modes.PINS == ["rfin", "rfout", "vdd", "0", "iref", "en", "lp"]
+
+
+def test_pin_count_must_match():
+    five = TOP.replace("IREF EN LP lscale=1", "IREF lscale=1")
     with pytest.raises(BenchError, match="ports"):
-        modes.core_devices(TOP, LEAVES)
+        modes.core_devices(five, LEAVES, CORE)
 
 
 def test_missing_oxide_fails():
-    only_lv = TOP + LEAVES.replace("sg13_hv_nmos", "sg13_lv_nmos")
+    only_lv = TOP + LEAVES.replace("sg13_hv_nmos", "sg13_lv_nmos").replace("sg13_hv_pmos", "sg13_lv_pmos") + CORE
     with pytest.raises(BenchError, match="no hv MOS"):
         modes.core_devices(only_lv)
 
@@ -123,14 +144,84 @@ def test_amplifier_line_uses_the_pins():
 
 def test_reference_absent_is_open():
     assert "iref " not in modes.reference([]).lower().replace("* iref", "")
-    assert "iref vref iref 3.000000e-04" in modes.reference()
+    assert "iref vref iref 1.000000e-04" in modes.reference()
     assert "vref vref 0 {vdd}" in modes.reference()
+
+
+# ---- every schematic device found --------------------------------------------------------------
+
+def test_sizes_read_the_numbers():
+    assert modes.sizes({"w": "6u", "l": "0.13u"}) == {"w": pytest.approx(6e-6), "l": pytest.approx(0.13e-6),
+                                                      "ng": 1.0, "m": 1.0}
+    assert modes.sizes({"w": "0.0003", "ng": "30", "m": "10"})["m"] == 10.0
+    with pytest.raises(BenchError, match="no SPICE number"):
+        modes.sizes({"w": "{wunit}"})
+
+
+def test_schematic_devices_of_the_leaves():
+    expected = modes.schematic_devices(CORE, LEAVES)
+    assert sorted(expected) == [("xbias", "xmcas"), ("xbias", "xmoff"), ("xbias", "xmps"), ("xcg", "xm2a"),
+                                ("xcs", "xm1a"), ("xcs", "xm1b")]
+    model, size = expected[("xbias", "xmcas")]
+    assert model == "sg13_hv_nmos" and size["ng"] == 4.0 and size["l"] == pytest.approx(0.45e-6)
+
+
+def test_schematic_devices_need_every_leaf():
+    with pytest.raises(BenchError, match="defines it"):
+        modes.schematic_devices(CORE, LEAVES.split(".subckt pa_bias")[0])
+
+
+def test_schematic_core_found_whole():
+    devices = modes.core_devices(TOP, LEAVES, CORE)
+    assert modes.check_found(devices, modes.schematic_devices(CORE, LEAVES)) == []
+
+
+def test_extracted_core_found_with_joined_units():
+    devices = modes.core_devices(TOP, LEAVES, EXTRACTED)
+    extra = modes.check_found(devices, modes.schematic_devices(CORE, LEAVES))
+    assert [d.name for d in extra] == ["xpa.xcore.xbias_xmps_2"]
+    found = by_name(devices)
+    assert found["xpa.xcore.xcs_xm1a"].sizes["m"] == 2.0
+    assert found["xpa.xcore.xbias_xmoff"].nodes == {"d": "xpa.vddi", "g": "en", "s": "xpa.xcore.xbias_xmps_g",
+                                                   "b": "xpa.vddi"}
+
+
+def test_extracted_core_missing_a_device_fails():
+    without = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("XBIAS_XMOFF ")) + "\n"
+    devices = modes.core_devices(TOP, LEAVES, without)
+    with pytest.raises(BenchError, match="xmoff .*m = 1 on the schematic and m = 0"):
+        modes.check_found(devices, modes.schematic_devices(CORE, LEAVES))
+
+
+def test_extracted_core_missing_a_unit_fails():
+    devices = modes.core_devices(TOP, LEAVES, EXTRACTED.replace("pre_layout=0 m=2", "pre_layout=0 m=1"))
+    with pytest.raises(BenchError, match="xm1a, xm1b .*m = 2 on the schematic and m = 1"):
+        modes.check_found(devices, modes.schematic_devices(CORE, LEAVES))
+
+
+def test_extracted_core_with_other_sizes_fails():
+    devices = modes.core_devices(TOP, LEAVES, EXTRACTED.replace("w=10u ng=1 l=0.45u", "w=20u ng=2 l=0.45u"))
+    with pytest.raises(BenchError, match="xbias_xmoff is sg13_hv_pmos w=20u"):
+        modes.check_found(devices, modes.schematic_devices(CORE, LEAVES))
+
+
+def test_extracted_core_with_another_model_fails():
+    devices = modes.core_devices(TOP, LEAVES, EXTRACTED.replace("XBIAS_XMOFF VDD EN XBIAS_XMPS_G VDD sg13_hv_pmos",
+                                                                "XBIAS_XMOFF VDD EN XBIAS_XMPS_G VDD sg13_lv_pmos"))
+    with pytest.raises(BenchError, match="xbias_xmoff is sg13_lv_pmos"):
+        modes.check_found(devices, modes.schematic_devices(CORE, LEAVES))
+
+
+def test_project_schematic_is_read():
+    expected = modes.schematic_reference()
+    assert ("xbias", "xmclamp") in expected and ("xcs", "xm1j") in expected
+    assert {model for model, _ in expected.values()} >= {"sg13_lv_nmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 # ---- peaks ------------------------------------------------------------------------------------
 
 def test_device_peaks_and_worst():
-    devices = modes.core_devices(TOP, LEAVES)
+    devices = [d for d in modes.core_devices(TOP, LEAVES, CORE) if not d.name.endswith("xmoff")]
     t = np.linspace(0, 10 * T0, 2001)
     rf = np.sin(2 * np.pi * F0 * t)
     wave = {"time": t, "v(xpa.x)": 0.7 + 0.3 * rf, "v(xpa.g)": 0.6 - 0.45 * rf, "v(xpa.vssi)": 0.0 * t,
@@ -153,7 +244,7 @@ def test_device_peaks_and_worst():
 
 
 def test_judge_names_the_worst_device(capsys):
-    devices = modes.core_devices(TOP, LEAVES)
+    devices = modes.core_devices(TOP, LEAVES, CORE)
     peaks = {d.name: {"vds": 0.1, "vgs": 0.1, "vgd": 0.1} for d in devices}
     peaks["xpa.xcore.xbias.xmps"] = {"vds": 1.98, "vgs": 0.2, "vgd": 1.76}
     peaks["xpa.xcore.xcg.xm2a"] = {"vds": 3.0, "vgs": 0.1, "vgd": 3.1}
@@ -237,6 +328,36 @@ def test_envelope_outside_the_data_fails():
 def test_toggle_edges():
     expected = [(0.0, 1.98), (100e-9, 1.98), (101e-9, 0.0), (600e-9, 0.0), (601e-9, 1.98)]
     assert np.allclose(modes.toggle(0.0, 1.98, 100e-9, 600e-9), expected, rtol=1e-12, atol=0)
+
+
+def test_lp_pin_follows_the_mode():
+    class Mode:
+        lp = 1
+    assert modes.lp_pin(Mode()) == "{1*vdd}"
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0, 1e-6, 1001)
+    assert modes.window_mean(t, 2 * t / 1e-6, 0.5e-6, 1e-6) == pytest.approx(1.5)
+    with pytest.raises(BenchError, match="too few"):
+        modes.window_mean(t, t, 0.5e-6, 0.5e-6 + 2e-9)
+
+
+def test_bias_back_compares_before_and_end():
+    t = np.linspace(0, 200 * T0, 40001)
+    vssi = 0.01 * np.sin(2 * np.pi * F0 * t)
+    wave = {"time": t, "v(xpa.vssi)": vssi, "v(xpa.vb)": vssi + np.where(t < 100 * T0, 0.54, 0.50),
+            "v(xpa.vg2)": vssi + 1.3}
+    back = modes.bias_back(wave, 50 * T0, 200 * T0)
+    assert back["vb"] == (pytest.approx(0.54), pytest.approx(0.50))
+    assert back["vg2"] == (pytest.approx(1.3), pytest.approx(1.3))
+
+
+def test_change_sweep_is_part_of_the_stress_schedule():
+    import stress
+    levels = modes.CHANGE_SWEEP_DBM
+    assert levels[0] == stress.SWEEP_DBM[0] and set(levels) <= set(stress.SWEEP_DBM)
+    assert np.all(np.diff(levels[1:]) == 1.0)
 
 
 def test_unknown_case_fails():
