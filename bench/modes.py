@@ -462,15 +462,17 @@ def mode_change(runner, devices):
     t_change = RAMP + 7 * tau_bias(0)
     vdd = runner.vdd
     saves = sorted(set(probes(devices)) | {"v(xpa.vb)", "v(xpa.vg2)", "v(xpa.vssi)"})
-    # Hold each change and each restore until its transient is over: EN's fall is done in 25 ns, its
-    # rise is slewed by MPS's current into CG (about 0.22 us at ff, -40 C); LP settles in 7 x its
-    # tau. IREF's removal has not settled at 0.2 us (VB and VG2 still fall a few mV in 25 ns).
+    # Hold each change and each restore until its transient is over. EN's fall is done in 25 ns; its
+    # rise and IREF's return are slewed by MPS's current into CG: VG2 starts 65 ns after the edge and
+    # is back about 0.33 us after it at ss, 85 C (extracted), so 0.45 us. LP's rise settles in about
+    # 0.1 us, its fall in 0.2 us. IREF's removal has not settled at 0.15 us (VB and VG2 still fall
+    # a few mV in 25 ns): the case holds the state of a short loss of the reference.
     changes = {
-        "mode_en": ("EN falls and rises", 100e-9, 300e-9,
+        "mode_en": ("EN falls and rises", 100e-9, 450e-9,
                     lambda t_back: (amplifier(pwl(toggle(0.0, vdd, t_change, t_back)), "0"), reference())),
-        "mode_lp": ("LP rises and falls", 7 * tau_bias(1), 7 * tau_bias(0) + 40e-9,
+        "mode_lp": ("LP rises and falls", 150e-9, 200e-9,
                     lambda t_back: (amplifier("{vdd}", pwl(toggle(vdd, 0.0, t_change, t_back))), reference())),
-        "mode_iref": ("IREF removed and restored", 200e-9, 300e-9,
+        "mode_iref": ("IREF removed and restored", 150e-9, 450e-9,
                       lambda t_back: (amplifier("{vdd}", "0"), reference(toggle(0.0, IREF_A, t_change, t_back)))),
     }
     figures = {}

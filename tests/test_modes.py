@@ -142,6 +142,11 @@ def test_amplifier_line_uses_the_pins():
     assert f"xpa {' '.join(modes.PINS)} thawstack_pa lscale={{lscale}}" in text
 
 
+def test_amplifier_ground_node():
+    text = modes.amplifier("0", "0", ground="vss")
+    assert "xpa rfin rfout vdd vss iref en lp thawstack_pa" in text
+
+
 def test_reference_absent_is_open():
     assert "iref " not in modes.reference([]).lower().replace("* iref", "")
     assert "iref vref iref 1.000000e-04" in modes.reference()
