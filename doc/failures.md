@@ -340,3 +340,14 @@ design team's own ngspice decks on the same kit models and netlists, before the 
 - Fix: the reference is 100 uA (M1's replica MB 6 um); MPS is 6 x MPD, so the follower runs on about
   0.25 mA in low power; M1 idles at about 4.9 mA (MB_LOW 12 um). The mode's rows in the README's
   results come from the sign-off run.
+
+## F41. Low power overstresses M1's gate 3 dB past its own P1dB
+- Seen: signoff run signoff/thawstack.toml of 2026-12-24 (01:10 UTC, on the design before RLEVEL
+  became 36 um, extracted): lv_vgd_peak_lowpower 1.58 to 1.77 V and lv_vgs_peak_lowpower 1.53 to
+  1.79 V at all nine corner points (limit 1.2 V); every other low-power row met.
+- Cause: at 4.8 mA of idle the mode's gain expands about 2.9 dB before it compresses, and its
+  output compresses at about the same drain swing as full power (the same load and rail), so its
+  input P1dB lies near +8 dBm available, 9 dB above full power's, and M1's gate swings about 1.3 V.
+- Fix: not yet. What would close it: a low-power mode that compresses at its own, lower output
+  power (OP1dB 4 to 6 dBm), for example VG2 lowered in low power so that M2 limits the stack's
+  peak current, or more idle with the rail power row then at risk. The two rows stay pending.
