@@ -93,9 +93,11 @@ rows im3_0dbm, oip3 and twotone_im3_error_typ then moved by up to 0.0003 dB at f
 and every other figure of the table read the same.
 
 The benches are plain ngspice decks in `bench/`: sparam, psweep with its post script, quiescent,
-vg2_rail, kick, and one short bench for each drawn cell. stress, model and twotone are command benches
-(`bench/stress.py`, `bench/model.py`, `bench/twotone.py`); `bench/runner.py` writes and runs their
-decks. `bench/rfmeas.py` holds the measurement code that every power bench shares: DFT, available
+vg2_rail, vg2_tau, kick, and one short bench for each drawn cell. Each deck takes the mode as the
+parameter `lp` (0 full power, 1 low power) and drives EN from the bench rail. stress, model, twotone
+and the four modes benches are command benches (`bench/stress.py`, `bench/model.py`,
+`bench/twotone.py`, `bench/modes.py`); `bench/runner.py` writes and runs their decks.
+`bench/rfmeas.py` holds the measurement code that every power bench shares: DFT, available
 power, PAE and the one P1dB definition. Its known-answer tests are in `tests/test_rfmeas.py`.
 
 ## The behavioural model
@@ -128,85 +130,120 @@ the model's IM3 margin is least.
 
 ## Results
 
-Run W is `signoff run signoff/thawstack.toml` of 2026-12-23 (19:19 to 19:56 UTC, 36 min 41 s on 8
-cores), on commit 8a6ac06: the whole drawn core with M2 extracted as drawn, L_vdd and the drawn
-straps' inductance in place. It ended **SIGNOFF OPEN**: every row of the specification is met at all
-nine corner points, and what is open stands in `signoff/pending`. Its figures are **extracted**:
-pa_core comes from its layout, and the lumped matches from their schematics. signoff's table says
-"met on the schematic" for that reason. The model rows are tagged **model**: the model fitted at that
-corner point on the extracted core. Run S is `signoff sim signoff/thawstack.toml BENCH --corner tt
---at temp=27 --schematic` of the same commit, one bench at a time (stress at vdd=1.98, sparam also at
-lscale=2): **schematic**, tt alone. `doc/datasheet.md` is generated from run W.
+Run C is the sign-off inside `.ci/run`, `signoff run signoff/thawstack.toml` of 2026-12-24 (from 02:42
+UTC, on 8 cores), in a fresh clone of commit 0a8d966: the whole drawn core extracted, with L_vdd and the
+drawn straps' inductance in place. It was stopped before its end (below), so it gave no verdict; the
+tables give the figures of the runs it finished. Its figures are **extracted**: pa_core
+comes from its layout and the lumped matches from their schematics, so signoff's table says "met on the
+schematic". The model rows are tagged **model**: the model fitted at that corner point on the extracted
+core. `doc/datasheet.md` is generated from run C. "Worst" is over the corner points the row names: tt
+1.80 V, ss 1.62 V (wcs passives) and ff 1.98 V (bcs passives), each at -40, 27 and 85 C; the stress
+rows at 1.98 V.
 
-"Worst" is the worst value over the corner points that the row names: tt 1.80 V, ss 1.62 V (wcs
-passives) and ff 1.98 V (bcs passives), each at -40, 27 and 85 C. The stress rows are taken at 1.98 V
-at every corner.
+### Full power (EN high, LP low)
 
-| row | limit | schematic, tt 27 C (run S) | extracted, tt 27 C (run W) | extracted worst (where, run W) | state |
-|---|---|---|---|---|---|
-| S21 at 2.4 GHz | >= 12 dB | 13.30 dB | 13.91 dB | 13.08 dB (ss 85 C) | met |
-| Rollett K, 0.1-10 GHz | >= 1 | 1.235 | 1.152 | 1.128 (ss 27 C) | met |
-| Rollett abs(Delta), 0.1-10 GHz | <= 1 | 0.735 | 0.817 | 0.824 (ss 27 C) | met |
-| Output P1dB | >= 10 dBm | 12.53 dBm | 12.26 dBm | 10.53 dBm (ss 85 C) | met |
-| Output P1dB, tt alone | >= 10 dBm | 12.53 dBm | 12.26 dBm | - | met |
-| PAE at P1dB | >= 18 % | 27.3 % | 27.7 % | 23.2 % (ss 85 C) | met |
-| lv abs(Vds) peak, 1.98 V | <= 1.2 V | 0.81 V | 0.80 V | 0.87 V (ss 85 C) | met |
-| lv abs(Vgd) peak, 1.98 V | <= 1.2 V | 0.91 V | 0.87 V | 0.95 V (ss -40 C) | met |
-| hv abs(Vds) peak, 1.98 V | <= 3.3 V | 2.84 V | 2.65 V | 2.74 V (tt -40 C) | met |
-| hv abs(Vgd) peak, 1.98 V | <= 3.3 V | 2.12 V | 2.01 V | 2.14 V (ff -40 C) | met |
-| Quiescent power | <= 55 mW | 34.8 mW | 34.8 mW | (tt only) | met |
-| Quiescent power, 30 mismatch samples | <= 55 mW | - | - | 39.1 mW (sample 14) | met |
-| IM3 at 0 dBm per tone (model) | <= -25 dBc | - | -55.4 dBc | -47.1 dBc (ss 85 C) | met |
-| model P1dB error | <= 1 dB | - | 0.056 dB | 0.057 dB (tt -40 C) | met |
-| S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -13.3 dB | -13.2 dB | -12.6 dB (ss -40 C) | met |
-| OIP3 (model, stretch) | >= 18 dBm | - | 27.70 dBm | 23.54 dBm (ss 85 C) | met |
-| project: K with lscale = 2 | >= 1 | 1.074 | 0.310 | 0.0073 (ff -40 C) | missed; pending |
-| project: abs(Delta) with lscale = 2 | <= 1 | 0.718 | 0.758 | 0.781 (ff -40 C) | met |
-| project: lv abs(Vgs) peak, 1.98 V | <= 1.2 V | 1.02 V | 0.99 V | 1.06 V (ss -40 C) | met |
-| project: abs(gain_ss - S21) | <= 0.3 dB | 0.011 dB | 0.012 dB | 0.012 dB (ff -40 C) | met |
-| project: psweep reference back-off | >= 20 dB | 35.2 dB | 34.4 dB | 33.1 dB (ss -40 C) | met |
-| project: stress reference back-off | >= 20 dB | 36.1 dB | 35.3 dB | 34.7 dB (ff -40 C) | met |
-| project: kick_decay, lscale 1 and 2 | >= 40 dB | - | 136.0 / 100.2 dB | 91.8 dB (ff -40 C, lscale 2) | met |
-| project: OP1dB margin (stretch) | >= 10.5 dBm | 12.53 dBm | 12.26 dBm | 10.53 dBm (ss 85 C) | met |
-| project: S21 margin (stretch) | >= 12.5 dB | 13.30 dB | 13.91 dB | 13.08 dB (ss 85 C) | met |
-| project: PAE margin (stretch) | >= 20 % | 27.3 % | 27.7 % | 23.2 % (ss 85 C) | met |
-| project: X idle 0.6-0.85 V (stretch) | 0.6-0.85 V | 0.512 V | 0.512 V | 0.467 V (ff -40 C) | missed everywhere |
-| project: VG2 ripple, 1.98 V (stretch) | <= 30 mV | 115 mV | 115 mV | 128 mV (ss -40 C) | missed everywhere |
-| project: VG2 rail shift (stretch) | <= 50 mV | - | 33.6 mV | 75.3 mV (ss 85 C) | missed at the three ss points |
-| project: abs(model IM3 - transistor IM3), twotone | <= 3 dB | - | 0.42 dB | 0.30 dB (ss 85 C, its one other point) | met |
-| project: model fit error at the two-tone peak envelope | <= 0.2 dB | - | 0.026 dB | 0.035 dB (tt -40 C) | met |
-| project: abs(.noise floor - hand estimate) | <= 3 dB | - | 0.52 dB | 0.57 dB (ss 85 C) | met |
+| row | limit | tt 27 C | worst (where) | state |
+|---|---|---|---|---|
+| S21 at 2.4 GHz | >= 12 dB | 13.77 dB | 12.83 dB (ss 85 C) | met |
+| Rollett K, 0.1-10 GHz | >= 1 | 1.152 | 1.135 (ss -40 C) | met |
+| Rollett abs(Delta), 0.1-10 GHz | <= 1 | 0.800 | 0.808 (ff -40 C) | met |
+| Output P1dB | >= 10 dBm | 12.36 dBm | 10.51 dBm (ss 85 C) | met |
+| PAE at P1dB | >= 18 % | 32.9 % | 27.6 % (ss 85 C) | met |
+| lv abs(Vds) peak, 1.98 V | <= 1.2 V | 0.83 V | 0.91 V (ss -40 C) | met |
+| lv abs(Vgd) peak, 1.98 V | <= 1.2 V | 0.89 V | 0.93 V (ss -40 C) | met |
+| hv abs(Vds) peak, 1.98 V | <= 3.3 V | 2.66 V | 2.73 V (tt -40 C) | met |
+| hv abs(Vgd) peak, 1.98 V | <= 3.3 V | 2.02 V | 2.16 V (ff -40 C) | met |
+| Quiescent power | <= 55 mW | 25.4 mW | (tt only) | met |
+| Quiescent power, 30 mismatch samples | <= 55 mW | - | 28.6 mW | met |
+| IM3 at 0 dBm per tone (model) | <= -25 dBc | -54.1 dBc | -47.2 dBc (ss 85 C) | met |
+| model P1dB error | <= 1 dB | 0.050 dB | 0.084 dB (ff -40 C) | met |
+| S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -13.3 dB | -12.7 dB (ss -40 C) | met |
+| OIP3 (model, stretch) | >= 18 dBm | 27.1 dBm | 23.6 dBm (ss 85 C) | met |
+| project: lv abs(Vgs) peak, 1.98 V | <= 1.2 V | 1.00 V | 1.05 V (ss -40 C) | met |
+| project: bias branches, IREF counted | <= 2 mA | 0.94 mA | 0.97 mA (ff -40 C) | met |
+| project: tau(VG2) | <= 12 ns | 8.7 ns | 11.0 ns (ss 85 C) | met |
+| project: K with lscale = 2 | >= 1 | 0.043 | -0.290 (ff -40 C) | missed; pending |
+| project: kick_decay, lscale 1 and 2 | >= 40 dB | 143.1 / 99.9 dB | 91.5 dB (ff -40 C, lscale 2) | met |
+| project: OP1dB margin (stretch) | >= 10.5 dBm | 12.36 dBm | 10.51 dBm (ss 85 C) | met |
+| project: S21 margin (stretch) | >= 12.5 dB | 13.77 dB | 12.83 dB (ss 85 C) | met |
+| project: PAE margin (stretch) | >= 20 % | 32.9 % | 27.6 % (ss 85 C) | met |
+| project: X idle 0.6-0.85 V (stretch) | 0.6-0.85 V | 0.526 V | 0.489 V (ff 85 C) | missed everywhere |
+| project: VG2 ripple, 1.98 V (stretch) | <= 30 mV | 133 mV | 150 mV (ss -40 C) | missed everywhere |
+| project: VG2 rail shift (stretch) | <= 50 mV | - | 86.6 mV (ss -40 C; `signoff sim` of vg2_rail on 0a8d966, 03:58 UTC) | missed at the three ss points |
 
-The extracted core has more gain than the schematic at tt but less stability margin. The schematic's
-MOS carry the kit's pre-layout estimate of overlap and fringe capacitance (pre_layout=1); the
-extraction replaces it with Magic's wiring capacitance and sets pre_layout=0, as signoff does with its
-own extraction (doc/failures.md, F24, F30). RS, 33 ohm in series with M1's gate, holds K with the bonds
-as drawn, and RD, 2.5 ohm in series with CG, damps the VG2 loop at lscale 1. With the bonds and straps
-doubled (lscale 2) the loop is not damped: K falls to 0.0073 at 3.75 GHz at ff, -40 C, where the
-schematic keeps 1.07. RD of 5.9 ohm closes it but takes OP1dB to 9.50 dBm at ss, 85 C, below the
-specification, so that project row stays pending with its three attempts (doc/attempts/). The kick
-bench finds no ringing that outlasts its window at any corner point, at lscale 1 or 2.
+### Low power (EN high, LP high)
+
+| row | limit | tt 27 C | worst (where) | state |
+|---|---|---|---|---|
+| quiescent power | <= 12 mW | 9.64 mW | (tt only) | met |
+| rail power at 0 dBm output | <= 15 mW | 14.25 mW | (tt only) | met |
+| output P1dB | >= 4 dBm | 14.14 dBm | 12.71 dBm (ss 85 C; ff 85 C not reached in run C) | met at the eight points run C reached |
+| S21 at 2.4 GHz | >= 6 dB | 7.43 dB | 6.46 dB (ss 85 C) | met |
+| Rollett K, lscale 1 and 2 | >= 1 | 1.177 / 1.127 | 1.109 (ss 27 C, lscale 2) | met |
+| Rollett abs(Delta), lscale 1 and 2 | <= 1 | 0.788 / 0.689 | 0.791 (ff -40 C) | met |
+| S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -13.5 dB | -12.6 dB (ss 85 C) | met |
+| lv abs(Vds) peak, 3 dB past the mode's P1dB, 1.98 V | <= 1.2 V | - | not reached in run C | met in run A |
+| lv abs(Vgd) peak, same drive | <= 1.2 V | - | 1.77 V (ss 85 C, run A) | missed at all nine points (run A); pending |
+| lv abs(Vgs) peak, same drive | <= 1.2 V | - | 1.79 V (ss 85 C, run A) | missed at all nine points (run A); pending |
+| hv abs(Vds) peak, same drive | <= 3.3 V | - | not reached in run C | met in run A |
+| hv abs(Vgd) peak, same drive | <= 3.3 V | - | not reached in run C | met in run A |
+| kick_decay, lscale 1 and 2 | >= 40 dB | - | not reached in run C | met in run A |
+| bias branches, IREF counted | <= 1 mA | 0.44 mA | 0.46 mA (ff 85 C) | met |
+| tau(VG2) | <= 30 ns | 21.3 ns | 27.9 ns (ss 85 C) | met |
+
+Run C was stopped at 53 minutes, inside the low-power power sweep at ff, 85 C and the low-power
+stress runs, so the rows after them have no run C figure. Run A is `signoff run
+signoff/thawstack.toml` of 2026-12-24 (01:10 UTC) on commit d419f19, the same design with RLEVEL
+33 um in place of 36 um and before the modes rows: its spec check ran whole, and every low-power row
+but the two gate rows was met there; its figures of the passing rows were not kept.
+
+In low power the gain expands about 2.9 dB before it compresses, and the output compresses at about
+the drain swing of full power, so the mode's input P1dB lies at 6.4 to 8.0 dBm available (run C),
+about 8 dB above full power's. At 3 dB past it, M1's gate swings past its rating (doc/failures.md,
+F41); no run yet shows the drive up to which the low-power mode stays within it. The two gate rows
+stay pending.
+
+### Off and the changes between modes
+
+Run D is `signoff sim signoff/thawstack.toml BENCH` for the four modes benches, one after another, on
+the extracted core of commit 0a8d966 (2026-12-24, 03:37 to 03:55 UTC), at the points their rows
+name: the same benches and points that run C would have run, run alone.
+
+
+| row | limit | worst (where) | state |
+|---|---|---|---|
+| rail current with EN low, the reference applied | <= 1 uA | 0.034 uA (ff 85 C, run D) | met |
+| turn-on: EN rising to within 0.5 dB of the settled output, -20 dBm drive | <= 1000 ns | 280 ns (ss -40 C, run D) | met |
+| turn-off: EN falling to 40 dB below | <= 1000 ns | 13.3 ns (ss 85 C, run D) | met |
+| mode changes under the full-power P1dB drive, 1.98 V: lv peak | <= 1.2 V | 0.99 V (ss -40 C, run D) | met |
+| mode changes, hv peak | <= 3.3 V | 2.55 V (tt -40 C, run D) | met |
+| power-up, IREF absent, EN low, ramps of 1 us and 100 us: lv peak | <= 1.2 V | 0.28 V (ff -40 C, run D) | met |
+| power-up, hv peak | <= 3.3 V | 1.98 V (tt -40 C, run D) | met |
+
+With EN low and the reference still applied, MCLAMP holds IREF's pin a few mV above VDD (6 to 13 mV
+over the corners, bench/modes.py), so the reference's own source sits at the rail and returns its
+current there; the rail current is read at the VSS pin.
 
 The drawn core passes its own sign-off, `signoff run signoff/thawstack_core.toml` (kind analog, tt and
 two extremes): DRC shows zero errors and LVS matches for pa_core and each of pa_cs_lv, pa_cg_hv and
 pa_bias. Each cell's own row is met, and the planted layout fault (a substrate tap on VSSC) is caught.
+The faults of signoff/thawstack.toml: iref_open (the reference left open) and vr_ratio (MPSR drawn with
+3 fingers in place of 8, VG2 about 0.37 V low) on S21, and mpass_on_en (MPASS driven by EN, so the
+rail feeds the replica with EN low) on the off current: each is caught (`signoff run signoff/thawstack.toml --only faults` of 2026-12-24, 03:44 UTC, on the working tree of 0a8d966 with vr_ratio aimed at S21: S21 -29.1 dB, S21 10.89 dB at 4 of 9 points, and 359 uA).
 
-Outside the locked corners, OP1dB misses by 0.32 dB at ss with best-case passives, 85 C (9.68 dBm);
-that crossing and the others are in `doc/crossings.md`. Everything not met or not built stands in
-`signoff/pending`, each row with its figure and reason. The design failures are in `doc/failures.md`,
-and the review findings with what covers them in `doc/review.md`.
+With lscale 2 the VG2 loop is not damped: K falls to -0.29 near 4 GHz at ff, -40 C, where abs(S22)
+exceeds 1. RD of 5.9 ohm closed it on the earlier bias but took OP1dB below the specification, so that
+project row stays pending with its three attempts (doc/attempts/). The kick bench finds no ringing that
+outlasts its window at any corner point, at lscale 1 or 2, in either mode.
 
-The model agrees with the transistors. Its P1dB is within 0.057 dB of a transistor sweep it was
-never fitted on, and its IM3 is within 0.42 dB of the transistors' two-tone (-55.0 dBc at tt, 27 C;
--47.4 dBc at ss, 85 C). The model's IM5 (-62.6 to -69.2 dBc) reads 8 to 17 dB above the transistors'
-(-70.7 and -81.9 dBc at the two twotone points), so you should not take IM5 from the model. The
-output noise floor is -153.9 to -155.0 dBm/Hz and the dynamic range 104.9 to 108.1 dB over the nine
-points. The fault vr_ratio draws MPS with 100 fingers in place of 225; in run W the model's IM3 reads
--22.7 to -21.3 dBc with it at all nine points, and signoff's faults check catches it on
-spec:im3_0dbm.
+The crossings outside the locked corners (`doc/crossings.md`) were run on the earlier bias and not
+rerun. Everything not met or not built stands in `signoff/pending`, each row with its figure and
+reason. The design failures are in `doc/failures.md`, and the review findings with what covers them in
+`doc/review.md`.
 
-Not run: mismatch samples on the RF benches, and the transistor two-tone at the other seven corner
-points (doc/datasheet.md, Runs not made, has the whole list).
+Not run: mismatch samples on the RF benches, the transistor two-tone at the other seven corner points,
+and a model of the low-power mode (the model is fitted at full power only; doc/datasheet.md, Runs not
+made, has the whole list).
 
 ## Commands
 

@@ -10,6 +10,9 @@ The runs were made on 2026-12-23, 20:08 to 20:16 UTC, with `signoff sim bench/cr
 are of the design of commit 8a6ac06, the whole drawn core with L_vdd and the straps' inductance, and
 their figures are **extracted**: pa_core comes from `make extract`, and the matches are schematic.
 
+They were not rerun on the follower bias and the modes (the design of the README's results): treat
+them as the earlier bias's, not today's.
+
 ## Small signal (sparam)
 
 | corner | temp | S21 dB | K (lscale 1 / 2) | abs(Delta) max (lscale 1) | S11 band dB (lscale 1) |

@@ -3,6 +3,8 @@
 This table has one line for each finding of the thawstack-pa design review. It covers R1 to R11 on
 the plan, R12 to R23 on the first cut, the second review's cases C1 to C3 (doc/design_review.rst),
 and R24 to R34 on the extracted core.
+Rows that name run W give that run's figures, on the design before the modes (commit 8a6ac06); run C
+(README, Results) is the sign-off of today's design, with the follower bias and the modes.
 Each line gives the test or run that covers the finding and its state.
 
 The states are:
@@ -48,8 +50,11 @@ figure is not of run W.
 | R24 the rail is ideal | LVDD 0.5 nH x lscale in spice/thawstack_pa.spice; the rail decap at the choke's cold end on VDDI, returned to the core ground | met extracted, lscale 1: K >= 1.128, S21 >= 13.08 dB (run W); lscale 2 see R4 |
 | R25 L_c a guess, the core's top level not drawn | pa_core drawn whole by layout/core.tcl; spice/pa_core_straps.spice generated from the drawing, compared with a redraw in make check (straps-check) | drawn: DRC and LVS pass for pa_core and each leaf (`signoff run signoff/thawstack_core.toml`, SIGNOFF PASS, on 8a6ac06); every row of run W on that extraction; K with lscale 2 see R4 |
 | R26 the extraction merges M2's instances | layout/reduce_netlist.py keeps each drawn instance; tests/test_reduce_netlist.py, tests/test_extracted_devices.py, tests/test_instance_multiplier.py | met: M2 ten instances as on the schematic; OP1dB >= 10.53 dBm, PAE >= 23.2 % extracted (run W) |
-| R27 the thin-oxide feed with no reference | waits for the power-down mode | pending: the modes come next |
+| R27 the thin-oxide feed with no reference | MPD, MPS and every rail-fed bias device thick oxide; EN's off switches; bench modes (off_current, power_up at 1.98 V with IREF absent and EN low, ramps of 1 us and 100 us) | met (run D): with IREF absent and EN low through rail ramps of 1 us and 100 us to 1.98 V, lv peaks <= 0.28 V and hv <= 1.98 V at every corner point; off current <= 0.034 uA |
 | R28 nothing shows the undriven amplifier is quiet | bench kick, row kick_decay at every corner point, lscale 1 and 2 | met: >= 91.8 dB (run W, ff, -40 C, lscale 2) |
-| R29 one always-on mode | waits for the modes | pending: the modes come next |
+| R29 one always-on mode | EN and LP (README, Pins and modes); rows off_current, quiescent_power_lowpower, rail_power_0dbm_lowpower, bias_current, bias_current_lowpower | met (run C): rail power at 0 dBm output in low power 14.25 mW and quiescent power 9.64 mW at tt; bias branches <= 0.97 mA, <= 0.46 mA in low power; off current see R27 |
 | R30 the margin budgets do not close | stretch rows op1db_margin, s21_margin, pae_margin | met (run W): OP1dB >= 10.53 dBm, S21 >= 13.08 dB, PAE >= 23.2 %, all at ss, 85 C |
-| R31 to R34 the low-power mode, mode changes, unit switching, the rated bias | wait for the modes | pending: the modes come next |
+| R31 the low-power efficiency budget below class B | row rail_power_0dbm_lowpower (<= 15 mW at tt) | met (run C): 14.25 mW at tt, 27 C |
+| R32 an EN fall under drive pulls VB ahead of VG2 | MOFF_VB and MOFF_VR sized so that VB and VG2 fall together; rows mode_change_lv_peak and mode_change_hv_peak (EN, LP and IREF each toggled under the full-power P1dB drive, 1.98 V, every corner point) | met (run D): lv peak <= 0.99 V (ss, -40 C), hv peak <= 2.55 V (tt, -40 C) through every change at every corner point |
+| R33 a cascode unit switched off by its gate | low power scales M1's bias through MB_LOW, no unit switched; the low-power stress rows and the mode-change rows | low-power lv abs(Vds) and the hv rows met (run A); lv abs(Vgd) and abs(Vgs) in low power missed, 1.77 and 1.79 V (run A): pending (doc/failures.md, F41); mode changes see R32 |
+| R34 the bias budget closes only at full power | the follower bias (doc/failures.md, F38): rows vg2_tau, vg2_tau_lowpower, bias_current, bias_current_lowpower; every EN and LP switch thick oxide | met (run C): tau(VG2) <= 11.0 ns at full power and <= 27.9 ns in low power; bias branches as R29; MPD, MPS and every switch thick oxide (LVS of pa_bias) |
