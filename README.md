@@ -187,11 +187,12 @@ rows at 1.98 V.
 | lv abs(Vgs) peak, same drive | <= 1.2 V | - | 1.79 V (ss 85 C, run A) | missed at all nine points (run A); pending |
 | hv abs(Vds) peak, same drive | <= 3.3 V | - | not reached in run C | met in run A |
 | hv abs(Vgd) peak, same drive | <= 3.3 V | - | not reached in run C | met in run A |
-| kick_decay, lscale 1 and 2 | >= 40 dB | - | not reached in run C | met in run A |
+| kick_decay, lscale 1 and 2 | >= 40 dB | 140.4 / 93.6 dB (run E) | 82.8 dB (ff -40 C, lscale 2; 16 of 18 points, run E) | met at those points; met at all 18 in run A |
 | bias branches, IREF counted | <= 1 mA | 0.44 mA | 0.46 mA (ff 85 C) | met |
 | tau(VG2) | <= 30 ns | 21.3 ns | 27.9 ns (ss 85 C) | met |
 
-Run C was stopped at 53 minutes, inside the low-power power sweep at ff, 85 C and the low-power
+Run E is `signoff sim signoff/thawstack.toml kick --at lp=1` on commit e31e52a (2026-12-24, from
+03:57 UTC); two of its points (ff 27 and 85 C, lscale 2) had not ended at the stop. Run C was stopped at 53 minutes, inside the low-power power sweep at ff, 85 C and the low-power
 stress runs, so the rows after them have no run C figure. Run A is `signoff run
 signoff/thawstack.toml` of 2026-12-24 (01:10 UTC) on commit d419f19, the same design with RLEVEL
 33 um in place of 36 um and before the modes rows: its spec check ran whole, and every low-power row
