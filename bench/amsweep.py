@@ -9,10 +9,11 @@ from runner import F0, T0, BenchError, stair
 
 PERIODS = 10    # DFT and drift windows: the last 10 periods of each held step
 
-# The fit's sweep: 1 dB steps from -38 to +5 dBm available. The input P1dB lies between -2.4 and
-# +0.5 dBm over the nine corner points (run X), so the lowest step is >= 25 dB below an input P1dB
-# as low as -13 dBm (design review R6), and the highest >= 4.5 dB past it, beyond the check sweep.
-FIT_DBM = [float(level) for level in range(-38, 6)]
+# The fit's sweep: 1 dB steps from -30 to +5 dBm available (the model wants <= 1 dB between steps).
+# The input P1dB lies between -2.4 and +0.5 dBm over the nine corner points (run X), so the lowest
+# step is >= 25 dB below an input P1dB as low as -5 dBm (design review R6), and the highest >= 4.5 dB
+# past it, beyond the check sweep. The model refuses a sweep that begins less than 25 dB down.
+FIT_DBM = [float(level) for level in range(-30, 6)]
 
 
 def check_levels(ip1db_dbm):

@@ -19,12 +19,11 @@ rs rfin 0 50
 rl rfout 0 50
 
 * ---- kick timing --------------------------------------------------------------------------------
-* Settle for over 10 x the slowest bias time constant of the mode: full power 320 ns, as the
-* quiescent bench (25 x RB x CB, 12 ns; tau(VG2) <= 12 ns), low power 400 ns (tau(VG2) <= 30 ns,
-* held to it by the vg2_tau bench; design review R34).
-.param tsettle_full=320n
-.param tsettle_low=400n
-.param tsettle={tsettle_full + lp*(tsettle_low - tsettle_full)}
+* The transient starts from the operating point, which with no drive is already the settled bias:
+* 25 ns before the first kick only hold the quiet window (20 ns) that RFOUT is measured in. A
+* settle of 10 x the mode's tau(VG2) (400 ns in low power) cost three quarters of the run at 1 ps
+* steps and gave the same figures to five digits (tt, 27 C, lp 1, lscale 2).
+.param tsettle=25n
 * One kick each 30 ns: its late window ends before the next kick starts.
 .param tslot=30n
 .param tkx={tsettle}

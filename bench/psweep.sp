@@ -8,10 +8,10 @@
 
 * Hold each step 7 x the slowest bias time constant of the mode it runs in (thawstack-pa design
 * review, R9, R34): full power RB x CB (12 ns; tau(VG2) at most 12 ns), low power tau(VG2) (at most
-* 30 ns: MFOL runs on a third of its current). The vg2_tau bench holds both figures to these ceilings.
+* 16 ns: MFOL runs on 0.7 x its current). The vg2_tau bench holds both figures to these ceilings.
 * stress.py reads these two numbers too.
 .param tau_full=12n
-.param tau_low=30n
+.param tau_low=16n
 .param tau_bias={tau_full + lp*(tau_low - tau_full)}
 
 .param f0=2.4e9
@@ -23,20 +23,20 @@
 .param tmax_tr={1/(100*f0)}
 
 * ---- step schedule: available source power in dBm --------------------------------------------
-* Step coarsely from -35 dBm, >= 20 dB below the input P1dB (-6 to -2 dBm over the corners),
-* then in 1 dB steps from -11 to +5 dBm: within 3 dB of compression for an input P1dB from -8 to
-* +2 dBm, and 3 dB past it. The post script fails if P1dB falls outside what this schedule resolves.
+* Step coarsely from -35 dBm, >= 20 dB below the input P1dB (-2.4 to +0.5 dBm over the corners,
+* run X), then in 1 dB steps from -6 to +5 dBm: within 3 dB of compression for an input P1dB
+* from -3 to +2 dBm, and 3 dB past it. The post script fails if P1dB falls outside what this
+* schedule resolves.
 * Low power shifts the whole schedule up by pshift_low: its gain expands under drive (class AB at a
-* few mA), so that it compresses near +8 dBm in (from -26 dBm, 1 dB steps from -2 to +14 dBm).
+* few mA), so that it compresses near +7 dBm in (from -26 dBm, 1 dB steps from +3 to +14 dBm).
 * stress.py reads pshift_low too.
 .param pshift_low=9
 .param pshift={lp*pshift_low}
-.param p01={-35+pshift} p02={-28+pshift} p03={-22+pshift} p04={-17+pshift} p05={-14+pshift}
-.param p06={-11+pshift} p07={-10+pshift} p08={-9+pshift} p09={-8+pshift} p10={-7+pshift}
-.param p11={-6+pshift} p12={-5+pshift} p13={-4+pshift} p14={-3+pshift} p15={-2+pshift}
-.param p16={-1+pshift} p17={0+pshift} p18={1+pshift} p19={2+pshift} p20={3+pshift}
-.param p21={4+pshift} p22={5+pshift}
-.param nsteps=22
+.param p01={-35+pshift} p02={-28+pshift} p03={-22+pshift} p04={-17+pshift} p05={-13+pshift}
+.param p06={-10+pshift} p07={-8+pshift} p08={-6+pshift} p09={-5+pshift} p10={-4+pshift}
+.param p11={-3+pshift} p12={-2+pshift} p13={-1+pshift} p14={0+pshift} p15={1+pshift}
+.param p16={2+pshift} p17={3+pshift} p18={4+pshift} p19={5+pshift}
+.param nsteps=19
 .param tstop={nsteps*tstep}
 * the run goes one period past the last step's end, so that rounding of the stop time never cuts
 * the last step's window
@@ -64,10 +64,7 @@ venv env 0 pwl(0 0
 + {15*tstep+tramp} {vs(p16)} {16*tstep} {vs(p16)}
 + {16*tstep+tramp} {vs(p17)} {17*tstep} {vs(p17)}
 + {17*tstep+tramp} {vs(p18)} {18*tstep} {vs(p18)}
-+ {18*tstep+tramp} {vs(p19)} {19*tstep} {vs(p19)}
-+ {19*tstep+tramp} {vs(p20)} {20*tstep} {vs(p20)}
-+ {20*tstep+tramp} {vs(p21)} {21*tstep} {vs(p21)}
-+ {21*tstep+tramp} {vs(p22)} {22*tstep} {vs(p22)})
++ {18*tstep+tramp} {vs(p19)} {19*tstep} {vs(p19)})
 bemf emf 0 v = v(env)*sin({2*3.14159265358979*f0}*time)
 
 * port 1: the 50 ohm source (its 50 ohm is inside the port in .sp and in transient alike);
@@ -91,7 +88,7 @@ vlp lp 0 {lp*vdd}
 .csparam tmax_tr={tmax_tr} tstop={tstop} tsim={tsim} vrail={vdd}
 .csparam p01={p01} p02={p02} p03={p03} p04={p04} p05={p05} p06={p06} p07={p07} p08={p08}
 .csparam p09={p09} p10={p10} p11={p11} p12={p12} p13={p13} p14={p14} p15={p15} p16={p16}
-.csparam p17={p17} p18={p18} p19={p19} p20={p20} p21={p21} p22={p22}
+.csparam p17={p17} p18={p18} p19={p19}
 
 .control
 * refuse a mode other than 0 or 1
@@ -100,8 +97,8 @@ if lp <> 0 and lp <> 1
   quit 1
 end
 print lp vrail f0 tau_bias tramp thold tstep nsteps tmax_tr tstop > psweep_schedule.txt
-print p01 p02 p03 p04 p05 p06 p07 p08 p09 p10 p11 >> psweep_schedule.txt
-print p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 >> psweep_schedule.txt
+print p01 p02 p03 p04 p05 p06 p07 p08 p09 p10 >> psweep_schedule.txt
+print p11 p12 p13 p14 p15 p16 p17 p18 p19 >> psweep_schedule.txt
 * .sp first, with every vector (the S-parameters are no node vectors, and a .save line in the
 * netlist drops them); then save only the nodes that the transient needs
 sp lin 1 $&f0 $&f0

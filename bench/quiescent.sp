@@ -1,7 +1,7 @@
 * thawstack-pa quiescent bench: no RF drive, taken from a transient (not an operating point)
 * Both ports terminated in 50 ohm. The run lasts >= 20 x the mode's slowest bias time constant (design
 * review R34) and averages over its last 20 %: full power 400 ns (30 x RB x CB in pa_bias, about 12 ns;
-* tau(VG2) <= 12 ns), low power 800 ns (tau(VG2) <= 30 ns; both held by the vg2_tau bench).
+* tau(VG2) <= 12 ns), low power 400 ns (tau(VG2) <= 16 ns; both held by the vg2_tau bench).
 * Prints pq_mw (rail power, IREF counted: it is fed from the rail), iq_ma (the stack's current, read in
 * the drain choke), idd_ma (all rail current), ibias_ma (the bias branches: all rail current but the
 * stack's), x_idle_v (M1's drain to the core's own ground) and vg2_v.
@@ -13,7 +13,7 @@
 
 * run length of the mode
 .param tstop_full=400n
-.param tstop_low=800n
+.param tstop_low=400n
 .param tstop={tstop_full + lp*(tstop_low - tstop_full)}
 .param tfrom={0.8*tstop}
 

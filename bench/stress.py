@@ -12,7 +12,7 @@ import rfmeas  # noqa: E402
 from runner import F0, RAMP, T0, BenchError, Runner, schedule_shift_db, serve, stair, tau_bias  # noqa: E402
 
 PERIODS = 10                    # DFT and drift windows
-SWEEP_DBM = [-35.0, -28.0, -22.0, -17.0, -13.0, -10.0] + [float(p) for p in range(-9, 4)]  # 1 dB steps -9 .. +3 dBm
+SWEEP_DBM = [-35.0, -22.0, -13.0] + [float(p) for p in range(-7, 4)]  # 1 dB steps -7 .. +3 dBm, as the modes bench
 STRESS_PAST_DB = 3.0            # the stress step: 3 dB past the input P1dB
 BELOW_DB = 1.0                  # the step below it, as in the sweep's 1 dB spacing
 

@@ -7,9 +7,9 @@
 
 * Each run lasts 20 x tau(VG2) of the mode and is averaged over its last 20 %, the 20 % before it
 * being the drift test: full power 300 ns (tau(VG2) <= 12 ns, 25 x RB x CB of 12 ns), low power
-* 600 ns (tau(VG2) <= 30 ns; both held by the vg2_tau bench; design review R34).
+* 320 ns (tau(VG2) <= 16 ns; both held by the vg2_tau bench; design review R34).
 .param tstop_full=300n
-.param tstop_low=600n
+.param tstop_low=320n
 .param tstop={tstop_full + lp*(tstop_low - tstop_full)}
 .param tlate={0.8*tstop}
 .param tearly={0.6*tstop}

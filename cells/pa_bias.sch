@@ -83,7 +83,7 @@ C {lab_pin.sym} 440 -410 0 1 {name=l42 sig_type=std_logic lab=NB_LOW}
 C {lab_pin.sym} 400 -380 0 0 {name=l43 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 440 -350 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -380 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {MB_LOW: LP's extra replica width, MB + MB_LOW\n= 18 um: M1 idles at about 4.9 mA at tt, the\nleast that holds S21 >= 6 dB at ss, 85 C} 480 -430 0 0 0.2 0.2 {layer=4}
+T {MB_LOW: LP's extra replica width, MB + MB_LOW\n= 18 um: M1 idles at about 5.1 mA at tt; S21\n6.8 dB at ss, 85 C; at 8 um it idled at 15 mW} 480 -430 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/rppd.sym} 420 -120 0 0 {name=RB w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -150 0 1 {name=l46 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 420 -90 0 1 {name=l47 sig_type=std_logic lab=VB}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 860 -90 0 1 {name=l70 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 820 -120 0 0 {name=l71 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 860 -150 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -120 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {MPS: 6 x MPD, the follower's current, about 0.7 mA\nat full power and 0.25 mA in LP (it scales with\nMB's share); sets gm of MFOL and so tau(VG2)} 900 -170 0 0 0.2 0.2 {layer=4}
+T {MPS: 6 x MPD, the follower's current, about 0.7 mA\nat full power; with MPS_LOW about 0.5 mA in LP;\nsets gm of MFOL and so tau(VG2)} 900 -170 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=MPSR w=80u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l74 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 820 140 0 0 {name=l75 sig_type=std_logic lab=PG}
@@ -145,6 +145,18 @@ C {lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=LPBAR}
 C {lab_pin.sym} 860 630 0 1 {name=l84 sig_type=std_logic lab=RL}
 C {lab_pin.sym} 860 660 0 1 {name=l85 sig_type=std_logic lab=VDD}
 T {LP high: MPSR_LOW into REF} 900 610 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 920 0 0 {name=MPS_LOW w=720u l=0.5u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 950 0 1 {name=l106 sig_type=std_logic lab=VL}
+C {lab_pin.sym} 820 920 0 0 {name=l107 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 860 890 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 920 0 1 {name=l109 sig_type=std_logic lab=VDD}
+T {MPS_LOW: equal to MPS, switched in by LP: MFOL's\nfeed falls to about 0.7 x, not 0.35 x, so tau(VG2)\nin LP stays under 15 ns and the LP sweeps hold half as long} 900 870 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1180 0 0 {name=MSWITCH_S w=80u l=0.45u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1210 0 1 {name=l110 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 820 1180 0 0 {name=l111 sig_type=std_logic lab=LPBAR}
+C {lab_pin.sym} 860 1150 0 1 {name=l112 sig_type=std_logic lab=VL}
+C {lab_pin.sym} 860 1180 0 1 {name=l113 sig_type=std_logic lab=VDD}
+T {LP high: MPS_LOW into VR (0.25 mA, a few mV of drop)} 900 1130 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -900 0 0 {name=MHR w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -930 0 1 {name=l86 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1240 -900 0 0 {name=l87 sig_type=std_logic lab=REF}

@@ -49,7 +49,7 @@ straps' own inductance.
 |---|---|---|---|
 | 0 | x | off | MCLAMP ties IREF to VDD and the reference path opens; VB and VR are pulled to VSS; the pmos mirror's gate goes to VDD, so every feed is off |
 | 1 | 0 | full power | every row of the specification |
-| 1 | 1 | low power | MB_LOW joins M1's replica, so M1 idles at about a third of its full-power current; MFOL's feed scales with it, the replica's feed stays |
+| 1 | 1 | low power | MB_LOW joins M1's replica, so M1 idles at about 5 mA, 0.4 x its full-power current; MPS_LOW joins MPS, so MFOL's feed falls to about 0.7 x and tau(VG2) stays near full power's; the replica's feed stays |
 
 The switches are thick-oxide devices in pa_bias, since EN and LP swing to the rail; there is no
 logic. No cascode unit is switched off by its gate (design review R33): the low-power mode scales M1's
@@ -60,7 +60,7 @@ bias through the replica ratio.
 |---|---|---|
 | pa_cs_lv | cells/pa_cs_lv.sch | M1 as ten 70 um units (7 fingers of 10 um, L 0.13 um), one under each M2 unit; RG, an rppd of 201 ohm from VB to G |
 | pa_cg_hv | cells/pa_cg_hv.sch | M2 as ten 300 um instances (30 fingers of 10 um, L 0.45 um); divider R1 (rsil) from VR and R2 (rppd, 40 kohm) to VSS; RD (two rppd bars, 2.5 ohm) in series with CG (10 x 70 x 70 um) to VSSC |
-| pa_bias | cells/pa_bias.sch | MB (6 um, M1's replica) with the RB-CB filter on VB, MB_LOW switched in by LP; MLR under the hv cascode MCAS into the hv pmos mirror MPD; MPSR feeds the replica MHR (two M2 fingers) over RLEVEL at REF; MPS feeds VR, where the follower MFOL (with its replica MPR) holds REF's level; the EN and LP inverters and switches |
+| pa_bias | cells/pa_bias.sch | MB (6 um, M1's replica) with the RB-CB filter on VB, MB_LOW switched in by LP; MLR under the hv cascode MCAS into the hv pmos mirror MPD; MPSR feeds the replica MHR (two M2 fingers) over RLEVEL at REF; MPS (with MPS_LOW in low power) feeds VR, where the follower MFOL (with its replica MPR) holds REF's level; the EN and LP inverters and switches |
 | pa_match_in | cells/pa_match_in.sch | DC block 6.3 pF, shunt 0.34 pF, coil 5 nH, series rppd 33 ohm to the gate |
 | pa_match_out | cells/pa_match_out.sch | choke 2.7 nH, series 3.2 pF, shunt coil 11.6 nH (high-pass); rail decap 184 pF behind 0.8 ohm, at the choke's cold end on VDDI |
 | coil_q10 | spice/coil_q10.spice | L with series R for Q = 10 at 2.4 GHz, never drawn |
@@ -116,7 +116,7 @@ The `model` bench fits it at each corner point, on the extracted core:
 |---|---|---|
 | resistor noise | a lone resistor like RG and one like RS (each of the kit's model that the netlist draws) make sqrt(4kTR) in `.noise` (within 0.5 dB), else the bench stops | - |
 | noise floor | `.noise` at 2.4 GHz with the sparse solver (KLU off) and a noiseless load, beside a hand estimate from the source, RS, RG and M1 (gamma 2/3, with `.ac` transfers) | noise_hand_error |
-| fit | a transistor sweep from -38 to +5 dBm available in 1 dB steps, each held 7 x tau_bias; the model fitted on its AM-AM and AM-PM | model_fit_error (at the two-tone peak envelope) |
+| fit | a transistor sweep from -30 to +5 dBm available in 1 dB steps, each held 7 x tau_bias; the model fitted on its AM-AM and AM-PM | model_fit_error (at the two-tone peak envelope) |
 | check | a second transistor sweep at levels half a dB between the fit's; P1dB of both with the one definition | model_p1db_error |
 | two tones | the model at 0 dBm output per tone | im3_0dbm, oip3 |
 

@@ -27,7 +27,7 @@ figure is not of run W.
 | R4 L_gnd and L_c kept after extraction; stability with lscale = 2 | LGND, LVDD and the drawn straps' inductance in spice/thawstack_pa.spice, scaled by lscale; rows rollett_k, rollett_delta and their lscale = 2 rows | lscale 1 met extracted: K >= 1.128 (run W). lscale 2 missed: K 0.0073 at ff, -40 C, 3.75 GHz (run W); pending with three attempts (doc/attempts/rollett-k-lscale2-*, F33) |
 | R5 no harmonic shunt C at D; hv rows as D - X and D - VG2 | pa_match_out is high-pass (choke, series C, shunt coil), nothing shunts D; `stress` takes both hv rows at the same instant | met: hv abs(Vds) <= 2.74 V, abs(Vgd) <= 2.14 V at 1.98 V (run W) |
 | R6 model AM-AM/AM-PM as odd polynomials >= 7th order; `twotone` | model/thawstack_model.py (order 11, relative least squares) and its tests on cubic, tanh and class-AB curves; `model` fits on 1 dB steps from -38 dBm, >= 25 dB below P1dB, and prints fit_error_db at the two-tone peak envelope (row model_fit_error); `twotone` at tt, 27 C and ss, 85 C (rows twotone_im3_error_typ, _margin) | met (run W): model IM3 -55.4 dBc at tt, -47.1 dBc worst (ss, 85 C); transistors -55.0 and -47.4 dBc, model within 0.42 dB; fit error <= 0.035 dB; model P1dB within 0.057 dB of an unseen sweep |
-| R7 psweep's reference >= 20 dB below P1dB, gain_ss within 0.3 dB of S21, <= 1 dB steps, Pin = available power | `psweep` (22 steps, 1 dB apart from -11 to +5 dBm); rows gain_ss_error, psweep_reference_backoff; bench/rfmeas.py's P1dB search and its tests | met: gain_ss_error <= 0.012 dB, psweep back-off >= 33.1 dB, stress back-off >= 34.7 dB (run W); tests/test_rfmeas.py passes |
+| R7 psweep's reference >= 20 dB below P1dB, gain_ss within 0.3 dB of S21, <= 1 dB steps, Pin = available power | `psweep` (19 steps, 1 dB apart from -6 to +5 dBm); rows gain_ss_error, psweep_reference_backoff; bench/rfmeas.py's P1dB search and its tests | met: gain_ss_error <= 0.012 dB, psweep back-off >= 33.1 dB, stress back-off >= 34.7 dB (run W); tests/test_rfmeas.py passes |
 | R8 stress peaks over the whole held step, both entries, tmax <= T/200 | bench/stress.py: from_zero and from_below decks, maxima over each whole step | met: run at all nine points (run W) |
 | R9 holds >= 7 tau; refuse a drifting step | tau_bias 12 ns in bench/psweep.sp; psweep_post.py and stress.py refuse a drifting step | met: no step refused in run W; the refusal itself is tested on synthetic data only |
 | R10 KLU off in .noise; hand estimate beside the floor | bench/noisefloor.py: `.options sparse` and a log with no KLU; a lone rppd (RG's size) and a lone RS-sized resistor must give sqrt(4kTR) within 0.5 dB; hand estimate from the source, RS, RG and M1's units with .ac transfers (row noise_hand_error <= 3 dB) | met (run W): floor -153.9 to -155.0 dBm/Hz, hand estimate within 0.57 dB |
