@@ -348,6 +348,27 @@ design team's own ngspice decks on the same kit models and netlists, before the 
 - Cause: at 4.8 mA of idle the mode's gain expands about 2.9 dB before it compresses, and its
   output compresses at about the same drain swing as full power (the same load and rail), so its
   input P1dB lies near +8 dBm available, 9 dB above full power's, and M1's gate swings about 1.3 V.
-- Fix: not yet. What would close it: a low-power mode that compresses at its own, lower output
-  power (OP1dB 4 to 6 dBm), for example VG2 lowered in low power so that M2 limits the stack's
-  peak current, or more idle with the rail power row then at risk. The two rows stay pending.
+- Tried: VG2 lowered in low power (twice) and more idle (doc/attempts/lv-gate-lowpower-1 to -3).
+  At best the gate's peaks were 1.30 V (abs(Vgd)) and 1.32 V (abs(Vgs)), after S21 at 85 C or the
+  idle and rail power rows had already failed. No bias lever within the mode's rows brings it under 1.2 V.
+- Fix: not in this design. A limit on the gate's own excursion is needed: the guard's gate sense
+  (thawstack-pa architecture, revision 4; design review R41). The two rows stay pending with the
+  three attempts and the sign-off run's figures.
+
+## F42. The whole CI took 104 minutes against 75
+- Seen: the landing CI of e89a49d passed in 6262 s on 8 cores. Timing one point of each bench
+  alone (tt, 27 C, `signoff sim ... -j 1`, eight at once, 2026-12-24 07:50 to 08:15 UTC): low-power
+  stress 752 s and psweep 695 s, full-power model 560 s, twotone 552 s, modes_change 339 s,
+  stress 250 s, psweep 227 s, kick 166 s at each of its 36 points.
+- Cause: three costs no figure needed. The kick bench settled for 320 to 400 ns at 1 ps steps,
+  though a transient from the operating point with no drive starts settled. The low-power sweeps
+  held 7 x 30 ns, since MFOL ran on a third of its feed in that mode. The sweeps stepped 1 dB
+  through the linear range far below compression (the model's fit from -38 dBm, psweep and stress
+  from 11 dBm under P1dB).
+- Fix: kick starts its kicks 25 ns in (the same figures to five digits at tt, lp 1, lscale 2, and
+  41 s in place of 166 s); MPS_LOW keeps MFOL's feed at 0.7 x in low power, so tau(VG2) there is at
+  most 15.2 ns (vg2_tau at nine points) and the low-power sweeps hold 7 x 16 ns (the rail power at
+  0 dBm output rose from 14.25 to 14.86 mW at tt, 27 C; S21 at ss, 85 C from 6.46 to 6.78 dB); the
+  model's fit starts at -30 dBm, psweep's 1 dB steps at 6 dB under P1dB, and stress's at 7 dB
+  under, as the modes bench's. The low-power stress bench at tt then took 430 s, and psweep at
+  ss, 85 C 218 s with OP1dB 10.508 dBm, as before.
