@@ -130,23 +130,22 @@ the model's IM3 margin is least.
 
 ## Results
 
-Run C is the sign-off inside `.ci/run`, `signoff run signoff/thawstack.toml` of 2026-12-24 (from 02:42
-UTC, on 8 cores), in a fresh clone of commit 0a8d966: the whole drawn core extracted, with L_vdd and the
-drawn straps' inductance in place. It was stopped before its end (below), so it gave no verdict; the
-tables give the figures of the runs it finished. Its figures are **extracted**: pa_core
-comes from its layout and the lumped matches from their schematics, so signoff's table says "met on the
-schematic". The model rows are tagged **model**: the model fitted at that corner point on the extracted
-core. `doc/datasheet.md` is generated from run C. "Worst" is over the corner points the row names: tt
-1.80 V, ss 1.62 V (wcs passives) and ff 1.98 V (bcs passives), each at -40, 27 and 85 C; the stress
-rows at 1.98 V.
+Run G is the sign-off inside `.ci/run`, `signoff run signoff/thawstack.toml` of 2026-12-24 (from 10:59
+UTC, on 8 cores), in a fresh clone of commit a7c3aa7 in an empty folder with an empty HOME: the whole
+drawn core extracted, with L_vdd and the drawn straps' inductance in place. Its figures are
+**extracted**: pa_core comes from its layout and the lumped matches from their schematics, so
+signoff's table says "met on the schematic". The model rows are tagged **model**: the model fitted at
+that corner point on the extracted core. `doc/datasheet.md` is generated from run G. "Worst" is over
+the corner points the row names: tt 1.80 V, ss 1.62 V (wcs passives) and ff 1.98 V (bcs passives),
+each at -40, 27 and 85 C; the stress rows at 1.98 V.
 
 ### Full power (EN high, LP low)
 
 | row | limit | tt 27 C | worst (where) | state |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | >= 12 dB | 13.77 dB | 12.83 dB (ss 85 C) | met |
-| Rollett K, 0.1-10 GHz | >= 1 | 1.152 | 1.135 (ss -40 C) | met |
-| Rollett abs(Delta), 0.1-10 GHz | <= 1 | 0.800 | 0.808 (ff -40 C) | met |
+| S21 at 2.4 GHz | >= 12 dB | 13.77 dB | 12.82 dB (ss 85 C) | met |
+| Rollett K, 0.1-10 GHz | >= 1 | 1.151 | 1.134 (ss -40 C) | met |
+| Rollett abs(Delta), 0.1-10 GHz | <= 1 | 0.799 | 0.807 (ff -40 C) | met |
 | Output P1dB | >= 10 dBm | 12.36 dBm | 10.51 dBm (ss 85 C) | met |
 | PAE at P1dB | >= 18 % | 32.9 % | 27.6 % (ss 85 C) | met |
 | lv abs(Vds) peak, 1.98 V | <= 1.2 V | 0.83 V | 0.91 V (ss -40 C) | met |
@@ -154,88 +153,81 @@ rows at 1.98 V.
 | hv abs(Vds) peak, 1.98 V | <= 3.3 V | 2.66 V | 2.73 V (tt -40 C) | met |
 | hv abs(Vgd) peak, 1.98 V | <= 3.3 V | 2.02 V | 2.16 V (ff -40 C) | met |
 | Quiescent power | <= 55 mW | 25.4 mW | (tt only) | met |
-| Quiescent power, 30 mismatch samples | <= 55 mW | - | 28.6 mW | met |
-| IM3 at 0 dBm per tone (model) | <= -25 dBc | -54.1 dBc | -47.2 dBc (ss 85 C) | met |
-| model P1dB error | <= 1 dB | 0.050 dB | 0.084 dB (ff -40 C) | met |
+| Quiescent power, 30 mismatch samples | <= 55 mW | - | 30.0 mW (sample 7) | met |
+| IM3 at 0 dBm per tone (model) | <= -25 dBc | -53.7 dBc | -47.3 dBc (ss 85 C) | met |
+| model P1dB error | <= 1 dB | 0.054 dB | 0.087 dB (ff -40 C) | met |
 | S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -13.3 dB | -12.7 dB (ss -40 C) | met |
-| OIP3 (model, stretch) | >= 18 dBm | 27.1 dBm | 23.6 dBm (ss 85 C) | met |
+| OIP3 (model, stretch) | >= 18 dBm | 26.9 dBm | 23.7 dBm (ss 85 C) | met |
 | project: lv abs(Vgs) peak, 1.98 V | <= 1.2 V | 1.00 V | 1.05 V (ss -40 C) | met |
 | project: bias branches, IREF counted | <= 2 mA | 0.94 mA | 0.97 mA (ff -40 C) | met |
-| project: tau(VG2) | <= 12 ns | 8.7 ns | 11.0 ns (ss 85 C) | met |
-| project: K with lscale = 2 | >= 1 | 0.043 | -0.290 (ff -40 C) | missed; pending |
-| project: kick_decay, lscale 1 and 2 | >= 40 dB | 143.1 / 99.9 dB | 91.5 dB (ff -40 C, lscale 2) | met |
+| project: tau(VG2) | <= 12 ns | 8.8 ns | 11.1 ns (ss 85 C) | met |
+| project: K with lscale = 2 | >= 1 | 0.055 | -0.278 (ff -40 C) | missed; pending |
+| project: kick_decay, lscale 1 and 2 | >= 40 dB | 142.9 / 99.8 dB | 91.3 dB (ff -40 C, lscale 2) | met |
+| project: model against the transistors' two-tone IM3 | <= 3 dB | 0.61 dB | 0.04 dB at ss 85 C | met |
 | project: OP1dB margin (stretch) | >= 10.5 dBm | 12.36 dBm | 10.51 dBm (ss 85 C) | met |
-| project: S21 margin (stretch) | >= 12.5 dB | 13.77 dB | 12.83 dB (ss 85 C) | met |
+| project: S21 margin (stretch) | >= 12.5 dB | 13.77 dB | 12.82 dB (ss 85 C) | met |
 | project: PAE margin (stretch) | >= 20 % | 32.9 % | 27.6 % (ss 85 C) | met |
-| project: X idle 0.6-0.85 V (stretch) | 0.6-0.85 V | 0.526 V | 0.489 V (ff 85 C) | missed everywhere |
-| project: VG2 ripple, 1.98 V (stretch) | <= 30 mV | 133 mV | 150 mV (ss -40 C) | missed everywhere |
-| project: VG2 rail shift (stretch) | <= 50 mV | - | 86.6 mV (ss -40 C; `signoff sim` of vg2_rail on 0a8d966, 03:58 UTC) | missed at the three ss points |
+| project: X idle 0.6-0.85 V (stretch) | 0.6-0.85 V | 0.526 V | 0.489 V (ff 85 C) | missed everywhere; pending |
+| project: VG2 ripple, 1.98 V (stretch) | <= 30 mV | 132 mV | 149 mV (ss -40 C) | missed everywhere; pending |
+| project: VG2 rail shift (stretch) | <= 50 mV | 36 mV | 86.6 mV (ss -40 C) | missed at the three ss points; pending |
 
 ### Low power (EN high, LP high)
 
 | row | limit | tt 27 C | worst (where) | state |
 |---|---|---|---|---|
-| quiescent power | <= 12 mW | 9.64 mW | (tt only) | met |
-| rail power at 0 dBm output | <= 15 mW | 14.25 mW | (tt only) | met |
-| output P1dB | >= 4 dBm | 14.14 dBm | 12.71 dBm (ss 85 C; ff 85 C not reached in run C) | met at the eight points run C reached |
-| S21 at 2.4 GHz | >= 6 dB | 7.43 dB | 6.46 dB (ss 85 C) | met |
-| Rollett K, lscale 1 and 2 | >= 1 | 1.177 / 1.127 | 1.109 (ss 27 C, lscale 2) | met |
-| Rollett abs(Delta), lscale 1 and 2 | <= 1 | 0.788 / 0.689 | 0.791 (ff -40 C) | met |
+| quiescent power | <= 12 mW | 10.4 mW | (tt only) | met |
+| rail power at 0 dBm output | <= 15 mW | 14.86 mW | (tt only) | met |
+| output P1dB | >= 4 dBm | 14.35 dBm | 12.96 dBm (ss 85 C) | met |
+| S21 at 2.4 GHz | >= 6 dB | 7.71 dB | 6.78 dB (ss 85 C) | met |
+| Rollett K, lscale 1 and 2 | >= 1 | 1.173 (lscale 1) | 1.099 (ss -40 C, lscale 2) | met |
+| Rollett abs(Delta), lscale 1 and 2 | <= 1 | 0.788 (lscale 1) | 0.790 (ff 27 C) | met |
 | S11, 2.4-2.5 GHz (stretch) | <= -10 dB | -13.5 dB | -12.6 dB (ss 85 C) | met |
-| lv abs(Vds) peak, 3 dB past the mode's P1dB, 1.98 V | <= 1.2 V | - | not reached in run C | met in run A |
-| lv abs(Vgd) peak, same drive | <= 1.2 V | - | 1.77 V (ss 85 C, run A) | missed at all nine points (run A); pending |
-| lv abs(Vgs) peak, same drive | <= 1.2 V | - | 1.79 V (ss 85 C, run A) | missed at all nine points (run A); pending |
-| hv abs(Vds) peak, same drive | <= 3.3 V | - | not reached in run C | met in run A |
-| hv abs(Vgd) peak, same drive | <= 3.3 V | - | not reached in run C | met in run A |
-| kick_decay, lscale 1 and 2 | >= 40 dB | 140.4 / 93.6 dB (run E) | 82.8 dB (ff -40 C, lscale 2; 16 of 18 points, run E) | met at those points; met at all 18 in run A |
-| bias branches, IREF counted | <= 1 mA | 0.44 mA | 0.46 mA (ff 85 C) | met |
-| tau(VG2) | <= 30 ns | 21.3 ns | 27.9 ns (ss 85 C) | met |
+| lv abs(Vds) peak, 3 dB past the mode's P1dB, 1.98 V | <= 1.2 V | 0.84 V | 0.91 V (ss -40 C) | met |
+| lv abs(Vgd) peak, same drive | <= 1.2 V | 1.77 V | 1.86 V (ss 85 C) | missed at all nine points; pending |
+| lv abs(Vgs) peak, same drive | <= 1.2 V | 1.68 V | 1.78 V (ss 85 C) | missed at all nine points; pending |
+| hv abs(Vds) peak, same drive | <= 3.3 V | 2.89 V | 2.98 V (tt -40 C) | met |
+| hv abs(Vgd) peak, same drive | <= 3.3 V | 2.28 V | 2.44 V (ff -40 C) | met |
+| kick_decay, lscale 1 and 2 | >= 40 dB | 140.5 / 93.8 dB | 83.2 dB (ff -40 C, lscale 2) | met |
+| bias branches, IREF counted | <= 1 mA | 0.66 mA | 0.70 mA (ff 85 C) | met |
+| tau(VG2) | <= 16 ns | 12.0 ns | 15.2 ns (ss 85 C) | met |
 
-Run E is `signoff sim signoff/thawstack.toml kick --at lp=1` on commit e31e52a (2026-12-24, from
-03:57 UTC); two of its points (ff 27 and 85 C, lscale 2) had not ended at the stop. Run C was stopped at 53 minutes, inside the low-power power sweep at ff, 85 C and the low-power
-stress runs, so the rows after them have no run C figure. Run A is `signoff run
-signoff/thawstack.toml` of 2026-12-24 (01:10 UTC) on commit d419f19, the same design with RLEVEL
-33 um in place of 36 um and before the modes rows: its spec check ran whole, and every low-power row
-but the two gate rows was met there; its figures of the passing rows were not kept.
-
-In low power the gain expands about 2.9 dB before it compresses, and the output compresses at about
-the drain swing of full power, so the mode's input P1dB lies at 6.4 to 8.0 dBm available (run C),
-about 8 dB above full power's. At 3 dB past it, M1's gate swings past its rating (doc/failures.md,
-F41); no run yet shows the drive up to which the low-power mode stays within it. The two gate rows
-stay pending.
+In low power the gain expands about 2.8 dB before it compresses, and the output compresses at about
+the drain swing of full power, so the mode's input P1dB lies about 8 dB above full power's. At 3 dB
+past it, M1's gate swings past its rating (doc/failures.md, F41). Three recorded attempts
+(doc/attempts/lv-gate-lowpower-1 to -3) lowered VG2 in low power or raised its idle: the gate's peak
+came down to 1.30 V at best, after S21 or the idle power had failed first. The two gate rows stay
+pending, for a limit on the gate's own excursion (thawstack-pa architecture, Ruggedness and stability).
 
 ### Off and the changes between modes
 
-Run D is `signoff sim signoff/thawstack.toml BENCH` for the four modes benches, one after another, on
-the extracted core of commit 0a8d966 (2026-12-24, 03:37 to 03:55 UTC), at the points their rows
-name: the same benches and points that run C would have run, run alone.
-
-
 | row | limit | worst (where) | state |
 |---|---|---|---|
-| rail current with EN low, the reference applied | <= 1 uA | 0.034 uA (ff 85 C, run D) | met |
-| turn-on: EN rising to within 0.5 dB of the settled output, -20 dBm drive | <= 1000 ns | 280 ns (ss -40 C, run D) | met |
-| turn-off: EN falling to 40 dB below | <= 1000 ns | 13.3 ns (ss 85 C, run D) | met |
-| mode changes under the full-power P1dB drive, 1.98 V: lv peak | <= 1.2 V | 0.99 V (ss -40 C, run D) | met |
-| mode changes, hv peak | <= 3.3 V | 2.55 V (tt -40 C, run D) | met |
-| power-up, IREF absent, EN low, ramps of 1 us and 100 us: lv peak | <= 1.2 V | 0.28 V (ff -40 C, run D) | met |
-| power-up, hv peak | <= 3.3 V | 1.98 V (tt -40 C, run D) | met |
+| rail current with EN low, the reference applied | <= 1 uA | 0.035 uA (ff 85 C) | met |
+| turn-on: EN rising to within 0.5 dB of the settled output, -20 dBm drive | <= 1000 ns | 285 ns (ss -40 C) | met |
+| turn-off: EN falling to 40 dB below | <= 1000 ns | 13.7 ns (ss 85 C) | met |
+| mode changes under the full-power P1dB drive, 1.98 V: lv peak | <= 1.2 V | 0.99 V (ss -40 C) | met |
+| mode changes, hv peak | <= 3.3 V | 2.55 V (tt -40 C) | met |
+| power-up, IREF absent, EN low, ramps of 1 us and 100 us: lv peak | <= 1.2 V | 0.29 V (ff -40 C) | met |
+| power-up, hv peak | <= 3.3 V | 1.98 V (tt -40 C) | met |
 
 With EN low and the reference still applied, MCLAMP holds IREF's pin a few mV above VDD (6 to 13 mV
 over the corners, bench/modes.py), so the reference's own source sits at the rail and returns its
 current there; the rail current is read at the VSS pin.
 
-The drawn core passes its own sign-off, `signoff run signoff/thawstack_core.toml` (kind analog, tt and
-two extremes): DRC shows zero errors and LVS matches for pa_core and each of pa_cs_lv, pa_cg_hv and
-pa_bias. Each cell's own row is met, and the planted layout fault (a substrate tap on VSSC) is caught.
-The faults of signoff/thawstack.toml: iref_open (the reference left open) and vr_ratio (MPSR drawn with
-3 fingers in place of 8, VG2 about 0.37 V low) on S21, and mpass_on_en (MPASS driven by EN, so the
-rail feeds the replica with EN low) on the off current: each is caught (`signoff run signoff/thawstack.toml --only faults` of 2026-12-24, 03:44 UTC, on the working tree of 0a8d966 with vr_ratio aimed at S21: S21 -29.1 dB, S21 10.89 dB at 4 of 9 points, and 359 uA).
+### Sign-off and faults
 
-With lscale 2 the VG2 loop is not damped: K falls to -0.29 near 4 GHz at ff, -40 C, where abs(S22)
-exceeds 1. RD of 5.9 ohm closed it on the earlier bias but took OP1dB below the specification, so that
-project row stays pending with its three attempts (doc/attempts/). The kick bench finds no ringing that
-outlasts its window at any corner point, at lscale 1 or 2, in either mode.
+The drawn core passes its own sign-off, `signoff run signoff/thawstack_core.toml` (kind analog, tt and
+two extremes), in run G: DRC shows zero errors and LVS matches for pa_core and each of pa_cs_lv,
+pa_cg_hv and pa_bias. Each cell's own row is met, and the planted layout fault (a substrate tap on
+VSSC) is caught. The faults of signoff/thawstack.toml: iref_open (the reference left open) and
+vr_ratio (MPSR drawn with 3 fingers in place of 8, VG2 about 0.37 V low) on S21, and mpass_on_en
+(MPASS driven by EN, so the rail feeds the replica with EN low) on the off current; run G's faults
+check catches each.
+
+With lscale 2 the VG2 loop is not damped at full power: K falls to -0.28 near 4 GHz at ff, -40 C, where
+abs(S22) exceeds 1. RD of 5.9 ohm closed it on the earlier bias but took OP1dB below the
+specification, so that project row stays pending with its three attempts (doc/attempts/). The kick
+bench finds no ringing that outlasts its window at any corner point, at lscale 1 or 2, in either mode.
 
 The crossings outside the locked corners (`doc/crossings.md`) were run on the earlier bias and not
 rerun. Everything not met or not built stands in `signoff/pending`, each row with its figure and
@@ -259,7 +251,7 @@ made, has the whole list).
 | `make model` | fit the model at tt, 27 C and print its spectra and figures |
 | `make twotone` | the transistors' two-tone at tt, 27 C beside the model's IM3 |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run signoff/thawstack.toml` in `build/signoff/thawstack` |
-| `make check` | the test command |
+| `make check` | the test command (57 minutes on 8 cores in run G, README, Results) |
 
 `make check` is the test command, and CI runs it through `.ci/run`. It checks five things:
 - the committed netlists equal a rebuild from the schematics;

@@ -352,7 +352,7 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   At best the gate's peaks were 1.30 V (abs(Vgd)) and 1.32 V (abs(Vgs)), after S21 at 85 C or the
   idle and rail power rows had already failed. No bias lever within the mode's rows brings it under 1.2 V.
 - Fix: not in this design. A limit on the gate's own excursion is needed: the guard's gate sense
-  (thawstack-pa architecture, revision 4; design review R41). The two rows stay pending with the
+  (thawstack-pa architecture, Ruggedness and stability; thawstack-pa design review, R41). The two rows stay pending with the
   three attempts and the sign-off run's figures.
 
 ## F42. The whole CI took 104 minutes against 75
@@ -372,3 +372,13 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   model's fit starts at -30 dBm, psweep's 1 dB steps at 6 dB under P1dB, and stress's at 7 dB
   under, as the modes bench's. The low-power stress bench at tt then took 430 s, and psweep at
   ss, 85 C 218 s with OP1dB 10.508 dBm, as before.
+  The whole CI in a fresh clone of a7c3aa7 then took 57 minutes (run G, README, Results).
+
+## F43. A planted fault stopped applying after a comment edit
+- Seen: run F, `.ci/run` on e95731d: the faults check ended FAIL on vr_ratio, its patch refused
+  by `patch` on cells/pa_bias.sch.
+- Cause: the patch's hunk carried context lines of the schematic, and adding MPS_LOW with its comment
+  above MPSR moved them, so the hunk no longer matched.
+- Fix: the patch rebased on the schematic of a7c3aa7 (MPSR's finger count alone changes); run G
+  caught it (S21 10.89 dB at tt, 85 C, 4 of 9 points below 12 dB). A patch whose context a later
+  edit moves fails loudly in the faults check, as it should; rebase it with the edit.

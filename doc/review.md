@@ -3,8 +3,9 @@
 This table has one line for each finding of the thawstack-pa design review. It covers R1 to R11 on
 the plan, R12 to R23 on the first cut, the second review's cases C1 to C3 (doc/design_review.rst),
 and R24 to R34 on the extracted core.
-Rows that name run W give that run's figures, on the design before the modes (commit 8a6ac06); run C
-(README, Results) is the sign-off of today's design, with the follower bias and the modes.
+Rows that name run W give that run's figures, on the design before the modes (commit 8a6ac06); run G
+(README, Results) is the sign-off of today's design, with the follower bias and the modes: `.ci/run`
+in a fresh clone of commit a7c3aa7, 2026-12-24 from 10:59 UTC, extracted, nine corner points.
 Each line gives the test or run that covers the finding and its state.
 
 The states are:
@@ -27,7 +28,7 @@ figure is not of run W.
 | R4 L_gnd and L_c kept after extraction; stability with lscale = 2 | LGND, LVDD and the drawn straps' inductance in spice/thawstack_pa.spice, scaled by lscale; rows rollett_k, rollett_delta and their lscale = 2 rows | lscale 1 met extracted: K >= 1.128 (run W). lscale 2 missed: K 0.0073 at ff, -40 C, 3.75 GHz (run W); pending with three attempts (doc/attempts/rollett-k-lscale2-*, F33) |
 | R5 no harmonic shunt C at D; hv rows as D - X and D - VG2 | pa_match_out is high-pass (choke, series C, shunt coil), nothing shunts D; `stress` takes both hv rows at the same instant | met: hv abs(Vds) <= 2.74 V, abs(Vgd) <= 2.14 V at 1.98 V (run W) |
 | R6 model AM-AM/AM-PM as odd polynomials >= 7th order; `twotone` | model/thawstack_model.py (order 11, relative least squares) and its tests on cubic, tanh and class-AB curves; `model` fits on 1 dB steps from -38 dBm, >= 25 dB below P1dB, and prints fit_error_db at the two-tone peak envelope (row model_fit_error); `twotone` at tt, 27 C and ss, 85 C (rows twotone_im3_error_typ, _margin) | met (run W): model IM3 -55.4 dBc at tt, -47.1 dBc worst (ss, 85 C); transistors -55.0 and -47.4 dBc, model within 0.42 dB; fit error <= 0.035 dB; model P1dB within 0.057 dB of an unseen sweep |
-| R7 psweep's reference >= 20 dB below P1dB, gain_ss within 0.3 dB of S21, <= 1 dB steps, Pin = available power | `psweep` (19 steps, 1 dB apart from -6 to +5 dBm); rows gain_ss_error, psweep_reference_backoff; bench/rfmeas.py's P1dB search and its tests | met: gain_ss_error <= 0.012 dB, psweep back-off >= 33.1 dB, stress back-off >= 34.7 dB (run W); tests/test_rfmeas.py passes |
+| R7 psweep's reference >= 20 dB below P1dB, gain_ss within 0.3 dB of S21, <= 1 dB steps, Pin = available power | `psweep` (19 steps, 1 dB apart from -6 to +5 dBm); rows gain_ss_error, psweep_reference_backoff; bench/rfmeas.py's P1dB search and its tests | met: gain_ss_error <= 0.013 dB, psweep back-off >= 32.3 dB in either mode, stress back-off >= 33.9 dB (run G); tests/test_rfmeas.py passes |
 | R8 stress peaks over the whole held step, both entries, tmax <= T/200 | bench/stress.py: from_zero and from_below decks, maxima over each whole step | met: run at all nine points (run W) |
 | R9 holds >= 7 tau; refuse a drifting step | tau_bias 12 ns in bench/psweep.sp; psweep_post.py and stress.py refuse a drifting step | met: no step refused in run W; the refusal itself is tested on synthetic data only |
 | R10 KLU off in .noise; hand estimate beside the floor | bench/noisefloor.py: `.options sparse` and a log with no KLU; a lone rppd (RG's size) and a lone RS-sized resistor must give sqrt(4kTR) within 0.5 dB; hand estimate from the source, RS, RG and M1's units with .ac transfers (row noise_hand_error <= 3 dB) | met (run W): floor -153.9 to -155.0 dBm/Hz, hand estimate within 0.57 dB |
@@ -50,11 +51,11 @@ figure is not of run W.
 | R24 the rail is ideal | LVDD 0.5 nH x lscale in spice/thawstack_pa.spice; the rail decap at the choke's cold end on VDDI, returned to the core ground | met extracted, lscale 1: K >= 1.128, S21 >= 13.08 dB (run W); lscale 2 see R4 |
 | R25 L_c a guess, the core's top level not drawn | pa_core drawn whole by layout/core.tcl; spice/pa_core_straps.spice generated from the drawing, compared with a redraw in make check (straps-check) | drawn: DRC and LVS pass for pa_core and each leaf (`signoff run signoff/thawstack_core.toml`, SIGNOFF PASS, on 8a6ac06); every row of run W on that extraction; K with lscale 2 see R4 |
 | R26 the extraction merges M2's instances | layout/reduce_netlist.py keeps each drawn instance; tests/test_reduce_netlist.py, tests/test_extracted_devices.py, tests/test_instance_multiplier.py | met: M2 ten instances as on the schematic; OP1dB >= 10.53 dBm, PAE >= 23.2 % extracted (run W) |
-| R27 the thin-oxide feed with no reference | MPD, MPS and every rail-fed bias device thick oxide; EN's off switches; bench modes (off_current, power_up at 1.98 V with IREF absent and EN low, ramps of 1 us and 100 us) | met (run D): with IREF absent and EN low through rail ramps of 1 us and 100 us to 1.98 V, lv peaks <= 0.28 V and hv <= 1.98 V at every corner point; off current <= 0.034 uA |
+| R27 the thin-oxide feed with no reference | MPD, MPS and every rail-fed bias device thick oxide; EN's off switches; bench modes (off_current, power_up at 1.98 V with IREF absent and EN low, ramps of 1 us and 100 us) | met (run G): with IREF absent and EN low through rail ramps of 1 us and 100 us to 1.98 V, lv peaks <= 0.29 V and hv <= 1.98 V at every corner point; off current <= 0.035 uA |
 | R28 nothing shows the undriven amplifier is quiet | bench kick, row kick_decay at every corner point, lscale 1 and 2 | met: >= 91.8 dB (run W, ff, -40 C, lscale 2) |
-| R29 one always-on mode | EN and LP (README, Pins and modes); rows off_current, quiescent_power_lowpower, rail_power_0dbm_lowpower, bias_current, bias_current_lowpower | met (run C): rail power at 0 dBm output in low power 14.25 mW and quiescent power 9.64 mW at tt; bias branches <= 0.97 mA, <= 0.46 mA in low power; off current see R27 |
+| R29 one always-on mode | EN and LP (README, Pins and modes); rows off_current, quiescent_power_lowpower, rail_power_0dbm_lowpower, bias_current, bias_current_lowpower | met (run G): rail power at 0 dBm output in low power 14.86 mW and quiescent power 10.4 mW at tt; bias branches <= 0.97 mA, <= 0.70 mA in low power; off current see R27 |
 | R30 the margin budgets do not close | stretch rows op1db_margin, s21_margin, pae_margin | met (run W): OP1dB >= 10.53 dBm, S21 >= 13.08 dB, PAE >= 23.2 %, all at ss, 85 C |
-| R31 the low-power efficiency budget below class B | row rail_power_0dbm_lowpower (<= 15 mW at tt) | met (run C): 14.25 mW at tt, 27 C |
-| R32 an EN fall under drive pulls VB ahead of VG2 | MOFF_VB and MOFF_VR sized so that VB and VG2 fall together; rows mode_change_lv_peak and mode_change_hv_peak (EN, LP and IREF each toggled under the full-power P1dB drive, 1.98 V, every corner point) | met (run D): lv peak <= 0.99 V (ss, -40 C), hv peak <= 2.55 V (tt, -40 C) through every change at every corner point |
-| R33 a cascode unit switched off by its gate | low power scales M1's bias through MB_LOW, no unit switched; the low-power stress rows and the mode-change rows | low-power lv abs(Vds) and the hv rows met (run A); lv abs(Vgd) and abs(Vgs) in low power missed, 1.77 and 1.79 V (run A): pending (doc/failures.md, F41); mode changes see R32 |
-| R34 the bias budget closes only at full power | the follower bias (doc/failures.md, F38): rows vg2_tau, vg2_tau_lowpower, bias_current, bias_current_lowpower; every EN and LP switch thick oxide | met (run C): tau(VG2) <= 11.0 ns at full power and <= 27.9 ns in low power; bias branches as R29; MPD, MPS and every switch thick oxide (LVS of pa_bias) |
+| R31 the low-power efficiency budget below class B | row rail_power_0dbm_lowpower (<= 15 mW at tt) | met (run G): 14.86 mW at tt, 27 C |
+| R32 an EN fall under drive pulls VB ahead of VG2 | MOFF_VB and MOFF_VR sized so that VB and VG2 fall together; rows mode_change_lv_peak and mode_change_hv_peak (EN, LP and IREF each toggled under the full-power P1dB drive, 1.98 V, every corner point) | met (run G): lv peak <= 0.99 V (ss, -40 C), hv peak <= 2.55 V (tt, -40 C) through every change at every corner point |
+| R33 a cascode unit switched off by its gate | low power scales M1's bias through MB_LOW, no unit switched; the low-power stress rows and the mode-change rows | no unit is switched off: met. Low-power lv abs(Vds) <= 0.91 V and the hv rows <= 2.98 V met (run G); lv abs(Vgd) and abs(Vgs) in low power missed, up to 1.86 and 1.78 V (run G, ss, 85 C): pending with three recorded attempts (doc/attempts/lv-gate-lowpower-1 to -3; doc/failures.md, F41); mode changes see R32 |
+| R34 the bias budget closes only at full power | the follower bias (doc/failures.md, F38): rows vg2_tau, vg2_tau_lowpower, bias_current, bias_current_lowpower; every EN and LP switch thick oxide | met (run G): tau(VG2) <= 11.1 ns at full power and <= 15.2 ns in low power; bias branches as R29; MPD, MPS and every switch thick oxide (LVS of pa_bias, run G) |
