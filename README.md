@@ -163,7 +163,7 @@ each at -40, 27 and 85 C; the stress rows at 1.98 V.
 | project: tau(VG2) | <= 12 ns | 8.8 ns | 11.1 ns (ss 85 C) | met |
 | project: K with lscale = 2 | >= 1 | 0.055 | -0.278 (ff -40 C) | missed; pending |
 | project: kick_decay, lscale 1 and 2 | >= 40 dB | 142.9 / 99.8 dB | 91.3 dB (ff -40 C, lscale 2) | met |
-| project: model against the transistors' two-tone IM3 | <= 3 dB | 0.61 dB | 0.04 dB at ss 85 C | met |
+| project: model against the transistors' two-tone IM3 | <= 3 dB | 0.61 dB | 0.61 dB (tt 27 C; 0.04 dB at ss 85 C, the only other point run) | met |
 | project: OP1dB margin (stretch) | >= 10.5 dBm | 12.36 dBm | 10.51 dBm (ss 85 C) | met |
 | project: S21 margin (stretch) | >= 12.5 dB | 13.77 dB | 12.82 dB (ss 85 C) | met |
 | project: PAE margin (stretch) | >= 20 % | 32.9 % | 27.6 % (ss 85 C) | met |

@@ -352,8 +352,8 @@ design team's own ngspice decks on the same kit models and netlists, before the 
   At best the gate's peaks were 1.30 V (abs(Vgd)) and 1.32 V (abs(Vgs)), after S21 at 85 C or the
   idle and rail power rows had already failed. No bias lever within the mode's rows brings it under 1.2 V.
 - Fix: not in this design. A limit on the gate's own excursion is needed: the guard's gate sense
-  (thawstack-pa architecture, Ruggedness and stability; thawstack-pa design review, R41). The two rows stay pending with the
-  three attempts and the sign-off run's figures.
+  (thawstack-pa architecture, Ruggedness and stability; thawstack-pa design review, R41). The two
+  rows stay pending with the three attempts and the sign-off run's figures.
 
 ## F42. The whole CI took 104 minutes against 75
 - Seen: the landing CI of e89a49d passed in 6262 s on 8 cores. Timing one point of each bench
