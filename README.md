@@ -242,7 +242,7 @@ made, has the whole list).
 
 | command | what it does |
 |---|---|
-| `make typ` | the whole amplifier's S-parameters and power sweep at tt, 27 C (extracted core; about 2 minutes) |
+| `make typ` | the whole amplifier's S-parameters and power sweep at tt, 27 C (extracted core). Today it stops after the S-parameters, at the pending row rollett_k_lscale2, and exits non-zero with no power sweep (35 s on a fresh clone of b7f95de with an empty HOME, 2026-12-24) |
 | `make corners` | every bench at every corner point, with the 30 mismatch samples |
 | `make stress` | device peaks at 1.98 V, 3 dB past P1dB, every corner point |
 | `make layout` | draw pa_core, the three leaves placed and strapped, into build/layout/ and write spice/pa_core_straps.spice (seconds) |
