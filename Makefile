@@ -15,9 +15,10 @@ include Makefile.core
 
 help:
 	@echo "make netlist   netlist the leaf cells (cells/*.sch) to netlist/*.spice with xschem"
-	@echo "make typ       S-parameters and the power sweep of the whole amplifier at tt, 27 C"
-	@echo "make corners   every bench at every corner and temperature, with the 30-sample mismatch run"
-	@echo "make stress    device peak voltages at 1.98 V, 3 dB past P1dB, every corner and temperature"
+	@echo "make typ       S-parameters and the power sweep of the whole amplifier at tt, 27 C, full power"
+	@echo "make typ LP=1  the same in the low-power mode"
+	@echo "make corners   every row at every corner point, with the 30-sample mismatch run (signoff run --only spec)"
+	@echo "make stress    device peak voltages at 1.98 V, 3 dB past P1dB, every corner point (LP=1: low power)"
 	@echo "make layout    draw the core leaves into build/layout/ with layout/core.tcl"
 	@echo "make extract   extract them with Magic and reduce the netlists (layout/reduce_netlist.py)"
 	@echo "make core      the layout, its extraction, and the benches on the extracted core at tt"
@@ -26,31 +27,41 @@ help:
 	@echo "make datasheet doc/datasheet.md and its plots from the last signoff run of $(CONFIG)"
 	@echo "make check     the test command: netlist rebuild, layout and extraction, known-answer tests, signoff run"
 
+# The mode: full power, the specification's, or the low-power mode with LP=1. A bench that runs in
+# both modes has a low-power copy named _lowpower in $(CONFIG), so that a run of one mode's benches
+# judges that mode's rows alone.
+LP ?= 0
+ifeq ($(filter 0 1,$(LP)),)
+$(error LP is 0 (full power) or 1 (low power), not '$(LP)')
+endif
+MODE := $(if $(filter 1,$(LP)),_lowpower,)
+FULL_POWER_ONLY = $(if $(MODE),$(error make $@ runs at full power only: the model is fitted at full power),)
+
+# Every bench runs whatever its rows give; scripts/run_benches.py then lists the rows missed with
+# their pending reasons, and fails only on a bench that could not run or a miss that is not pending.
+RUN_BENCHES := $(PYTHON) scripts/run_benches.py --config $(CONFIG)
+
 # The main job: small-signal and single-tone power sweep at the typical corner (extracted core).
 typ: extract
-	$(SIM) sparam --corner tt --at temp=27
-	$(SIM) psweep --corner tt --at temp=27
+	$(RUN_BENCHES) --out build/typ$(MODE) --corner tt --at temp=27 \
+	  --show s21_db,k_min,op1db_dbm,pae_p1db_pct,pdc_out0dbm_mw sparam$(MODE) psweep$(MODE)
 
-# Every bench at every corner point that its rows name (tt/ss/ff x -40/27/85 C; stress at 1.98 V),
-# and the quiescent bench with its 30 mismatch samples of the replica bias.
+# Every row at every corner point that it names, with the mismatch samples: the sign-off's spec
+# check alone (SIGNOFF PARTIAL), into build/signoff/thawstack, where make datasheet reads it.
 corners: extract
-	$(SIM) sparam
-	$(SIM) quiescent
-	$(SIM) vg2_rail
-	$(SIM) psweep
-	$(SIM) stress
-	$(SIM) model
-	$(SIM) twotone
+	signoff run $(CONFIG) --only spec
 
 stress: extract
-	$(SIM) stress
+	$(RUN_BENCHES) --out build/stress$(MODE) stress$(MODE)
 
 # The behavioural model, fitted on the extracted core at tt (model/thawstack_model.py, bench/model.py).
 model: extract
-	$(SIM) model --corner tt --at temp=27
+	$(FULL_POWER_ONLY)
+	$(RUN_BENCHES) --out build/model --corner tt --at temp=27 model
 
 twotone: extract
-	$(SIM) twotone --corner tt --at temp=27
+	$(FULL_POWER_ONLY)
+	$(RUN_BENCHES) --out build/twotone --corner tt --at temp=27 twotone
 
 # The datasheet and its plots, generated from the last `signoff run $(CONFIG)` (make check runs it).
 datasheet:

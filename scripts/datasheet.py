@@ -23,7 +23,6 @@ import re
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +32,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402  (matplotlib's own image library)
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from configuration import (ConfigurationError, needed, read_configuration, read_pending,  # noqa: E402
+                           same_source, shown)
 
 PROJECT = Path(__file__).resolve().parents[1]
 CORE = "pa_core"
@@ -96,7 +99,7 @@ SUMMARY = (
     "core, bring both RF ports to the source and load impedance.")
 
 
-class DatasheetError(Exception):
+class DatasheetError(ConfigurationError):
     """The run cannot give a datasheet: a missing or unreadable file, row or value."""
 
 
@@ -115,20 +118,6 @@ def number(text, where):
     return value
 
 
-def needed(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    return path
-
-
-def shown(path, base):
-    """A path relative to base where it lies inside it, else as it is."""
-    try:
-        return str(Path(path).resolve().relative_to(base.resolve()))
-    except ValueError:
-        return str(path)
-
-
 def formatted(value, unit):
     """A value with its unit's decimals, and two significant digits at least."""
     digits = DECIMALS.get(unit, 3)
@@ -140,26 +129,10 @@ def formatted(value, unit):
 # ---- configuration and pending list ----------------------------------------------------------
 
 def read_config(path, root):
-    """Corners, rows (with their modes), benches and cells of the configuration and its includes, which
-    signoff has validated."""
-    def read_toml(path):
-        try:
-            return tomllib.loads(needed(path).read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{path}: {error}") from None
-
-    config = read_toml(path)
-    includes = config.get("include", [])
-    includes = [includes] if isinstance(includes, str) else list(includes)
-    corners, rows, benches = {}, [], {}
-    for source, layer in [(root / name, read_toml(root / name)) for name in includes] + [(path, config)]:
-        corners.update((corner["name"], corner) for corner in layer.get("corner", []))
-        benches.update((bench["name"], bench) for bench in layer.get("bench", []))
-        rows += [dict(spec, kind="spec" if source != path else "project", modes=row_modes(spec, source))
-                 for spec in layer.get("spec", [])]
-    return {"name": config.get("name", path.stem), "shown": shown(path, root), "corners": corners, "rows": rows,
-            "benches": benches, "cells": {cell["name"]: cell for cell in config.get("cell", [])},
-            "library": config.get("library", {}).get("cells", [])}
+    """The configuration and its includes (scripts/configuration.py), each row with its modes."""
+    config = read_configuration(path, root)
+    config["rows"] = [dict(row, modes=row_modes(row, row["source"])) for row in config["rows"]]
+    return config
 
 
 def row_modes(row, source):
@@ -170,21 +143,6 @@ def row_modes(row, source):
     if not levels <= {0.0, 1.0}:
         raise DatasheetError(f"{source}: row {row['name']} sets lp to {sorted(levels)}; a mode is lp 0 or 1")
     return [mode for mode, level in (("full", 0.0), ("low", 1.0)) if level in levels]
-
-
-def read_pending(path, config_name):
-    """{row or bench: reason} from the pending list (keys CONFIG:spec:ROW or a bare name)."""
-    pending = {}
-    for line_number, line in enumerate(needed(path).read_text().splitlines(), 1):
-        if not line.strip() or line.strip().startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) != 2:
-            raise DatasheetError(f"{path}:{line_number}: no reason after '{parts[0]}'")
-        fields = parts[0].split(":")
-        if len(fields) == 1 or (len(fields) == 3 and fields[:2] == [config_name, "spec"]):
-            pending[fields[-1]] = parts[1].strip()
-    return pending
 
 
 # ---- the run ---------------------------------------------------------------------------------
@@ -496,14 +454,14 @@ def plot_sparam(run, out, curves):
 
 
 def plot_power(run, out, curves):
-    """Pout, gain and PAE against Pin, a colour for each and a line style for each (folder, name) of curves."""
+    """Pout, gain and PAE against Pin, a colour for each and a line style for each (bench, folder, name) of curves."""
     figure, axes = new_plot()
     efficiency = axes.twinx()
     quantities = ((axes, "pout_dBm", "tab:blue", "Pout"), (axes, "gain_dB", "tab:green", "gain"),
                   (efficiency, "pae_%", "tab:red", "PAE"))
     keys = [axes.plot([], [], "-", color=colour, label=what)[0] for _, _, colour, what in quantities]
-    for (folder, name), style in zip(curves, ("-", "--", ":")):
-        path = run / "spec" / "psweep" / folder / "post.log"
+    for (bench, folder, name), style in zip(curves, ("-", "--", ":")):
+        path = run / "spec" / bench / folder / "post.log"
         say(f"reading {path}")
         steps, figures = read_post_log(path)
         for target, column, colour, _ in quantities:
@@ -585,15 +543,19 @@ def make_plots(run, out, folders, config, tables, transistors, root, out_final):
         plots.append(("S-parameters", "datasheet_sparam.png", f"S11, S21 and S22 at full power at {names(chosen, 'S21')}"
                       f"; from spec/sparam/POINT/thawstack_pa.s2p of this run; {transistors}."))
     if "psweep" in folders:
-        chosen = [(folder, f"{name}, full power") for folder, name in curves("psweep", "psweep.op1db_dbm")]
-        caption = f"Against the available input power at {names(chosen, 'OP1dB')}"
-        if low := typical_folder(folders, "psweep", corners, "low"):
-            chosen.append((low, f"{where[low]}, low power"))
-            caption += f", and at {chosen[-1][1]}"
+        chosen = [("psweep", folder, f"{name}, full power") for folder, name in curves("psweep", "psweep.op1db_dbm")]
+        caption = f"Against the available input power at {names([c[1:] for c in chosen], 'OP1dB')}"
+        # Take the low-power sweep from whichever copy of the deck ran it
+        low = next(((bench, folder) for bench in same_source(config, "psweep")
+                    if (folder := typical_folder(folders, bench, corners, "low"))), None)
+        if low:
+            chosen.append((*low, f"{where[low[1]]}, low power"))
+            caption += f", and at {chosen[-1][2]}"
         plot_power(run, out, chosen)
+        sources = " and ".join(f"spec/{bench}/POINT/post.log" for bench in dict.fromkeys(c[0] for c in chosen))
         plots.append(("Gain, output power and PAE", "datasheet_power.png", caption
                       + ("" if low else "; this run has no low-power power sweep") + "; circles mark P1dB. From "
-                      f"spec/psweep/POINT/post.log of this run; {transistors}."))
+                      f"{sources} of this run; {transistors}."))
 
     # Plot the model's fit and the two-tone spectra, at full power
     if MODEL_BENCH in folders:
@@ -634,7 +596,9 @@ def not_made(root, config, report, folders, pending):
     for row in rows:
         modes_of.setdefault(bench_of[row["name"]], set()).update(row["modes"])
     modes_of.setdefault(MODEL_BENCH, set()).update(mode_of(p, corners) for p in folders.get(MODEL_BENCH, {}).values())
-    full_only = [bench for bench, modes in modes_of.items() if modes == {"full"}]
+    # A bench runs in low power where it or a copy of its deck has a low-power row
+    full_only = [bench for bench, modes in modes_of.items() if modes == {"full"}
+                 and not any("low" in modes_of.get(other, ()) for other in same_source(config, bench))]
     counts = {bench: sum(p["sample"] is not None for p in points.values()) for bench, points in folders.items()}
     sampled = sorted({MODE_WORDS[mode_of(p, corners)] for points in folders.values() for p in points.values()
                       if p["sample"] is not None})
@@ -858,7 +822,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         generate(args)
-    except (DatasheetError, OSError) as error:
+    except (ConfigurationError, OSError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
     return 0

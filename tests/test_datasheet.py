@@ -144,7 +144,16 @@ deck = "bench/psweep.sp"
 post = "python3 bench/psweep_post.py"
 
 [[bench]]
+name = "psweep_lowpower"
+deck = "bench/psweep.sp"
+post = "python3 bench/psweep_post.py"
+
+[[bench]]
 name = "quiescent"
+deck = "bench/quiescent.sp"
+
+[[bench]]
+name = "quiescent_lowpower"
 deck = "bench/quiescent.sp"
 
 [[bench]]
@@ -185,7 +194,7 @@ at = {temp = 27}
 [[spec]]
 name = "op1db_lowpower"
 about = "Output P1dB in low power"
-figure = "psweep.op1db_dbm"
+figure = "psweep_lowpower.op1db_dbm"
 min = 4
 unit = "dBm"
 at = {lp = 1, temp = [27, 85]}
@@ -193,7 +202,7 @@ at = {lp = 1, temp = [27, 85]}
 [[spec]]
 name = "quiescent_power_lowpower"
 about = "Quiescent power in low power"
-figure = "quiescent.pq_mw"
+figure = "quiescent_lowpower.pq_mw"
 max = 12
 unit = "mW"
 corners = ["tt"]
@@ -353,7 +362,7 @@ def build(tmp_path):
         write(run / "spec" / "psweep" / folder(where) / "post.log", post)
         values["op1db"][where] = op1db
         post, op1db = power_sweep(11.0 - 0.2 * k, 2.0 - 0.2 * k)
-        write(run / "spec" / "psweep" / folder(LOW_POINTS[k]) / "post.log", post)
+        write(run / "spec" / "psweep_lowpower" / folder(LOW_POINTS[k]) / "post.log", post)
         values["op1db_lowpower"][LOW_POINTS[k]] = op1db
         write(run / "spec" / "sparam" / folder(where) / "thawstack_pa.s2p", touchstone(values["s21_2g4"][where]))
     model_files(run / "spec" / "model" / "tt_temp_27")
@@ -457,7 +466,7 @@ def test_low_power_table(made):
     rows = tables(text)["Low power"]
     low = values["op1db_lowpower"]
     worst = min(low, key=low.get)
-    assert rows["op1db_lowpower"][1:] == ["psweep: tt ss; 27 85 C", ">= 4 dBm", f"{low[worst]:.2f} dBm",
+    assert rows["op1db_lowpower"][1:] == ["psweep_lowpower: tt ss; 27 85 C", ">= 4 dBm", f"{low[worst]:.2f} dBm",
                                           "ss, 85 C", "extracted", "met"]
     assert rows["quiescent_power_lowpower"][3:] == ["12.9 mW", "tt, 27 C only", "extracted", "missed, pending"]
     part = section(text, "Low power")
@@ -513,8 +522,8 @@ def test_runs_not_made(made):
     part = text.split("## Runs not made")[1]
     assert "- No low-power model: the behavioural model (model/thawstack_model.py) is fitted at full power only" in part
     assert "- No low-power run of sparam, stress, model, twotone: no row of the configuration sets lp = 1" in part
-    assert ("- No mismatch samples on sparam, psweep, model, twotone, modes: only quiescent (3 samples) ran them, "
-            "in full power only.") in part
+    assert ("- No mismatch samples on sparam, psweep, model, twotone, psweep_lowpower, quiescent_lowpower, modes: "
+            "only quiescent (3 samples) ran them, in full power only.") in part
     assert "lumped L with series R for Q = 10 (spice/coil_q10.spice)" in part
 
 
@@ -546,7 +555,7 @@ def test_plots_are_small_and_linked(made):
         assert f"]({name})" in text
     assert "](../project/doc/core_layout.png)" in text
     assert ("at tt, 27 C, full power and ss, 85 C, full power (where OP1dB is least), and at tt, 27 C, low power; "
-            "circles mark P1dB") in text
+            "circles mark P1dB. From spec/psweep/POINT/post.log and spec/psweep_lowpower/POINT/post.log") in text
     assert "the transistors' (extracted, spec/twotone/tt_temp_27/twotone_spectrum.csv)" in text
 
 
@@ -605,7 +614,7 @@ def test_uncommitted_input_is_named(tmp_path):
                        (run / "spec" / "values.csv").read_text().replace("14.16,dB", "14.1.6,dB")),
      "'14.1.6' is not a number"),
     (lambda run: (run / "spec" / "model" / "tt_temp_27" / "model_fit.csv").unlink(), "model_fit.csv is missing"),
-    (lambda run: (run / "spec" / "psweep" / "tt_lp_1_temp_27" / "post.log").unlink(), "post.log is missing"),
+    (lambda run: (run / "spec" / "psweep_lowpower" / "tt_lp_1_temp_27" / "post.log").unlink(), "post.log is missing"),
 ])
 def test_broken_run_fails(tmp_path, spoil, message):
     root, run, _ = build(tmp_path)
@@ -653,8 +662,8 @@ def test_mismatch_samples_are_named(tmp_path):
     path.write_text(path.read_text() + "s21_2g4,tt sample 1,14.0,dB,extracted\n")
     code, _, err = generate(tmp_path, root, run)
     assert code == 0, err
-    assert ("No mismatch samples on psweep, model, twotone, modes: only sparam (1 samples) and quiescent "
-            "(3 samples) ran them, in full power only.") in (tmp_path / "doc" / "datasheet.md").read_text()
+    assert ("No mismatch samples on psweep, model, twotone, psweep_lowpower, quiescent_lowpower, modes: only sparam "
+            "(1 samples) and quiescent (3 samples) ran them, in full power only.") in (tmp_path / "doc" / "datasheet.md").read_text()
 
 
 # Read the corner points of values.csv

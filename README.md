@@ -94,7 +94,10 @@ and every other figure of the table read the same.
 
 The benches are plain ngspice decks in `bench/`: sparam, psweep with its post script, quiescent,
 vg2_rail, vg2_tau, kick, and one short bench for each drawn cell. Each deck takes the mode as the
-parameter `lp` (0 full power, 1 low power) and drives EN from the bench rail. stress, model, twotone
+parameter `lp` (0 full power, 1 low power) and drives EN from the bench rail. `signoff/thawstack.toml`
+lists each bench that runs in both modes twice: sparam, psweep, stress, quiescent, kick and vg2_tau
+for the full-power rows, and a copy of each named with `_lowpower` (sparam_lowpower and so on) that
+the low-power rows read. So a run of one mode's benches judges that mode's rows alone. stress, model, twotone
 and the four modes benches are command benches (`bench/stress.py`, `bench/model.py`,
 `bench/twotone.py`, `bench/modes.py`); `bench/runner.py` writes and runs their decks.
 `bench/rfmeas.py` holds the measurement code that every power bench shares: DFT, available
