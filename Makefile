@@ -67,8 +67,8 @@ twotone: extract
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run build/signoff/thawstack --out doc
 
-# Known-answer tests of the measurement code, the model, the datasheet generator and the extraction's
-# reduction, and M2's device count in the extraction (needs make extract first: without it that test fails).
+# Known-answer tests of the measurement code, the model, the datasheet generator, the bench runner and
+# the extraction's reduction, and M2's device count in the extraction (needs make extract first: without it that test fails).
 test:
 	$(PYTHON) -m pytest -q tests
 

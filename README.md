@@ -243,24 +243,46 @@ made, has the whole list).
 
 ## Commands
 
-| command | what it does |
-|---|---|
-| `make typ` | the whole amplifier's S-parameters and power sweep at tt, 27 C (extracted core). Today it stops after the S-parameters, at the pending row rollett_k_lscale2, and exits non-zero with no power sweep (35 s on a fresh clone of b7f95de with an empty HOME, 2026-12-24) |
-| `make corners` | every bench at every corner point, with the 30 mismatch samples |
-| `make stress` | device peaks at 1.98 V, 3 dB past P1dB, every corner point |
-| `make layout` | draw pa_core, the three leaves placed and strapped, into build/layout/ and write spice/pa_core_straps.spice (seconds) |
-| `make extract` | extract pa_core and reduce the netlist the benches use (under a minute) |
-| `make core` | the layout, its extraction, the leaf benches, and sparam, psweep, quiescent and vg2_rail on the extracted core at tt |
-| `make model` | fit the model at tt, 27 C and print its spectra and figures |
-| `make twotone` | the transistors' two-tone at tt, 27 C beside the model's IM3 |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run signoff/thawstack.toml` in `build/signoff/thawstack` |
-| `make check` | the test command (57 minutes on 8 cores in run G, README, Results) |
+Each command was timed on its own fresh clone of bffea16 with an empty HOME, on 8 cores, one after
+another from 17:44 UTC on 2026-12-24 (run I). The times include the layout and extraction that most
+commands do first.
+
+| command | what it does | time (run I) |
+|---|---|---|
+| `make typ` | the whole amplifier's S-parameters and power sweep at tt, 27 C, full power, on the extracted core | 4 min 54 s |
+| `make typ LP=1` | the same in the low-power mode | 7 min 36 s |
+| `make stress` | device peaks at 1.98 V, 3 dB past P1dB, at every corner point; `LP=1` for low power | 8 min 55 s; 13 min 1 s with `LP=1` |
+| `make corners` | every row at every corner point, with the 30 mismatch samples: signoff run's spec check alone, which ends SIGNOFF PARTIAL and leaves its run in build/signoff/thawstack | 58 min 49 s |
+| `make netlist` | netlist the leaf schematics to netlist/*.spice with xschem | 1 s |
+| `make layout` | draw pa_core, the three leaves placed and strapped, into build/layout/ and write spice/pa_core_straps.spice | 3 s |
+| `make extract` | extract pa_core and reduce the netlist the benches use | 27 s |
+| `make core` | the layout, its extraction, the leaf benches at tt, and sparam, psweep, quiescent and vg2_rail at full power, tt, 27 C | 6 min 21 s |
+| `make model` | fit the model at tt, 27 C and print its spectra and figures | 10 min 50 s |
+| `make twotone` | the transistors' two-tone at tt, 27 C beside the model's IM3 | 10 min 36 s |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last signoff run in build/signoff/thawstack (make corners or make check) | 3 s after make corners |
+| `make test` | the known-answer tests; needs make extract first | 14 s after make extract |
+| `make check` | the test command | 57 minutes (run G, README, Results) |
+
+make typ, stress, model, twotone and core run their benches through `scripts/run_benches.py`,
+whatever the rows give. You see each bench's figures and each row's verdict as `signoff sim` prints
+them, then the rows missed, each with its reason from `signoff/pending`. The command exits 0 when
+every bench ran and every miss is pending or a stretch row. It exits 1, naming the bench or row, when a
+bench could not run, a row went unjudged, or a row missed that is not pending. make typ then repeats
+S21, K, OP1dB, PAE and the rail power at 0 dBm output, and names the Touchstone files it wrote, such as
+`build/typ/spec/sparam/tt_temp_27.0/thawstack_pa.s2p`. In run I, make typ missed one row, the
+pending rollett_k_lscale2 (K 0.055 at tt with lscale 2), and make typ LP=1 missed none. make
+corners in run I gave a values.csv identical, line for line, to run G's. make model
+and make twotone refuse `LP=1`, since the model is fitted at full power only.
+
+Most of make typ's 5 minutes is its power sweep, which holds each of 19 steps for 7 x 12 ns (design
+review R9) at a time step of T/100; evaluating the kit's device models takes most of that run's time
+(doc/failures.md, F44).
 
 `make check` is the test command, and CI runs it through `.ci/run`. It checks five things:
 - the committed netlists equal a rebuild from the schematics;
 - the committed strap include equals a redraw (straps-check);
-- the known-answer tests of the measurement code, the model, the datasheet generator and the
-  extraction's reduction pass (pytest);
+- the known-answer tests of the measurement code, the model, the datasheet generator, the bench
+  runner and the extraction's reduction pass (pytest);
 - the layout builds and is extracted, with M2's ten instances kept (tests/test_extracted_devices.py);
 - `signoff run` ends SIGNOFF PASS or SIGNOFF OPEN for each configuration in `signoff/`
   (thawstack.toml, thawstack_core.toml).

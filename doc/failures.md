@@ -382,3 +382,15 @@ design team's own ngspice decks on the same kit models and netlists, before the 
 - Fix: the patch rebased on the schematic of a7c3aa7 (MPSR's finger count alone changes); run G
   caught it (S21 10.89 dB at tt, 85 C, 4 of 9 points below 12 dB). A patch whose context a later
   edit moves fails loudly in the faults check, as it should; rebase it with the edit.
+
+## F44. make typ takes 5 minutes, not 3
+- Seen: run I (each README command on its own fresh clone of bffea16, empty HOME, 8 cores): make typ
+  took 294 s and make typ LP=1 456 s, against the 3 minutes aimed at.
+- Cause: the power sweep is one 1.62 us transient (19 steps, each a 1 ns ramp and a 7 x 12 ns hold,
+  design review R9) at T/100 steps (4.2 ps). ngspice's rusage on 50 ns of it at tt, 27 C: 12,008
+  timepoints at 2.5 iterations each, of which the matrix load (evaluating the devices' models: 31 MOS
+  and 15 MIM capacitors) took 4.43 s of 5.45 s, and factoring and solving 0.69 s. The low-power sweep holds
+  7 x 16 ns. The S-parameters take 10 s beside it.
+- Fix: none within the bench's rules. A shorter hold breaks R9, a coarser time step reads the gain
+  0.1 dB low (bench/psweep.sp), and the solver's share is too small to matter. The README gives the
+  times as measured.
