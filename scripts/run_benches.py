@@ -1,9 +1,10 @@
 """thawstack-pa bench runner
 
-Runs benches through `signoff sim` for make typ and make stress. Every bench runs whatever its rows
-give; the runner then lists the rows that missed, each with its reason from signoff/pending. It
-exits 0 when every bench ran and every missed row is pending or a stretch row, and 1 when a bench
-could not run, a row went unjudged, or a row missed that is not pending, naming which.
+Runs benches through `signoff sim` for make typ, stress, model, twotone and core. Every bench runs
+whatever its rows give; the runner then lists the rows that missed, each with its reason from
+signoff/pending. It exits 0 when every bench ran and every missed row is pending or a stretch row,
+and 1 when a bench could not run, a row went unjudged, or a row missed that is not pending, naming
+which.
 
     python3 scripts/run_benches.py --out build/typ --corner tt --at temp=27 --show s21_db,k_min sparam psweep
 """
