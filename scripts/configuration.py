@@ -69,6 +69,11 @@ def read_pending(path, config_name):
     return pending
 
 
+def run_folder(where):
+    """The folder that signoff gives a corner point's run: 'tt lp=1 temp=27.0' runs in tt_lp_1_temp_27.0."""
+    return where.replace(" ", "_").replace("=", "_")
+
+
 def same_source(config, bench):
     """The benches that run the same deck or command as BENCH, itself first (a mode's copies)."""
     benches = config["benches"]

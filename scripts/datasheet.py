@@ -35,7 +35,7 @@ from PIL import Image, PngImagePlugin  # noqa: E402  (matplotlib's own image lib
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from configuration import (ConfigurationError, needed, read_configuration, read_pending,  # noqa: E402
-                           same_source, shown)
+                           run_folder, same_source, shown)
 
 PROJECT = Path(__file__).resolve().parents[1]
 CORE = "pa_core"
@@ -213,7 +213,7 @@ def parse_point(where, corners, origin):
 
 
 def folder_of(point):
-    return point["where"].replace(" ", "_").replace("=", "_")
+    return run_folder(point["where"])
 
 
 def effective(point, corners, key):

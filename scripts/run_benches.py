@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from configuration import ConfigurationError, read_configuration, read_pending  # noqa: E402
+from configuration import ConfigurationError, read_configuration, read_pending, run_folder  # noqa: E402
 
 PROJECT = Path(__file__).resolve().parents[1]
 ROW_LINE = re.compile(r"row (\w+), (met|missed|not measured)\b[^:]*:\s*(.*)")
@@ -134,7 +134,7 @@ def main(argv=None):
                 say(f"{bench} {point}: {', '.join(chosen)}")
     for bench in args.benches:
         for point, figures in points[bench].items():
-            folder = PROJECT / args.out / "spec" / bench / point.replace(" ", "_").replace("=", "_")
+            folder = PROJECT / args.out / "spec" / bench / run_folder(point)
             for path in sorted(folder.glob("*.s2p")) if isinstance(figures, dict) else []:
                 say(f"Touchstone file: {path.relative_to(PROJECT) if path.is_relative_to(PROJECT) else path}")
 
