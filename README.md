@@ -270,7 +270,7 @@ every bench ran and every miss is pending or a stretch row. It exits 1, naming t
 bench could not run, a row went unjudged, or a row missed that is not pending. make typ then repeats
 S21, K, OP1dB, PAE and the rail power at 0 dBm output, and names the Touchstone files it wrote, such as
 `build/typ/spec/sparam/tt_temp_27.0/thawstack_pa.s2p`. In run I, make typ missed one row, the
-pending rollett_k_lscale2 (K 0.055 at tt with lscale 2), and make typ LP=1 missed none. make
+pending rollett_k_lscale2 (K 0.055 at tt with lscale 2, extracted core), and make typ LP=1 missed none. make
 corners in run I gave a values.csv identical, line for line, to run G's. make model
 and make twotone refuse `LP=1`, since the model is fitted at full power only.
 
