@@ -233,9 +233,10 @@ specification, so that project row stays pending with its three attempts (doc/at
 bench finds no ringing that outlasts its window at any corner point, at lscale 1 or 2, in either mode.
 
 The crossings outside the locked corners (`doc/crossings.md`) were run on the earlier bias and not
-rerun. Everything not met or not built stands in `signoff/pending`, each row with its figure and
-reason. The design failures are in `doc/failures.md`, and the review findings with what covers them in
-`doc/review.md`.
+rerun. Output P1dB fails its 10 dBm limit on today's design at slow transistors with best-case
+passives, 1.62 V, 85 C. Everything not met or not built stands in `signoff/pending`, each row with its
+figure and reason. The design failures are in `doc/failures.md`, and the review findings with what
+covers them in `doc/review.md`.
 
 Not run: mismatch samples on the RF benches, the transistor two-tone at the other seven corner points,
 and a model of the low-power mode (the model is fitted at full power only; doc/datasheet.md, Runs not

@@ -33,6 +33,7 @@ doc/failures.md F33); that row is the project's and stands in signoff/pending.
 | ss_bcs, 85 C, 1.62 V | **9.68** | 20.8 | 12.78 |
 
 OP1dB misses its 10 dBm by 0.32 dB at ss_bcs, 85 C (the earlier design below missed by 0.13 dB).
+On today's design this case fails as well.
 With best-case passives VG2 and X sit lower: VG2 1.36 V and X 0.44 V at 1.62 V (vg2_rail bench,
 below). VR is the feed current through MHR and the rppd RLEVEL, whose sheet resistance is lower with
 best-case passives; no run separated that cause from the others. Raising VR to mend it would take the
